@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# Makefile  Tests, benches and sign-off of semsol-boost
+# ------------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/semsol_boost.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: all test harvest bench signoff check cycle clean
+
+all: test
+
+# own measurement code
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+# one bench at one corner while designing
+harvest:
+	signoff sim $(CONFIG) harvest --corner $(CORNER) --samples 0
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# every check of every configuration
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+# whole rail cycle at one corner, recorded in the datasheet
+cycle:
+	signoff sim benches/cycle.toml cycle --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

@@ -1,0 +1,134 @@
+semsol-boost enable bench
+* ------------------------------------------------------------------------------
+* enable.sp  Start from an open-circuit cell, and en falling mid-packet
+* ------------------------------------------------------------------------------
+.include ../cells/semsol_boost.spice
+.include fixture.spice
+
+.param iph=164.5u pload=35u prail=-0.005 steer=0 en_delay=1u en_fall=1
+.param code_rail=16 code_bat=16
+.csparam vbatc={vbat}
+.csparam vddc={vdd}
+
+* PV at its open-circuit voltage, rail at a band edge with the steering held
+.ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.525 v(pv)=0.525
+.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
+.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
+
+.control
+let half = vbatc/2
+let halfc = vddc/2
+
+* ==============================================================================
+* Start at either band edge
+* ==============================================================================
+set runs = ( lower upper )
+let index = 0
+foreach run $runs
+  if index = 0
+    alterparam prail=-0.005
+    alterparam steer=0
+  else
+    alterparam prail=0.005
+    alterparam steer=1
+  end
+  alterparam en_fall=1
+  reset
+  save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
+  tran 1n 30u 0 50n
+
+  * packets until the PV request first drops
+  meas tran treg_$run when v(xdut.req)=$&halfc fall=1
+  let sampled = v(cal_clk) gt half
+  let last = length(sampled) - 1
+  let prev = last - 1
+  let rising = (sampled[1,$&last] - sampled[0,$&prev]) gt 0.5
+  let treg = treg_$run
+  let before = time[1,$&last] le treg
+  let f_count = floor(mean(rising and before)*length(rising) + 0.5)
+
+  * idle and overlap of the first three packets
+  let idle_min = 1
+  let overlap_max = 0
+  let extra = @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id] - i(l1)
+  let cross = extra*(extra gt 0)
+  let k = 1
+  repeat 3
+    meas tran tclose when v(xdut.damp_off)=$&half fall=$&k
+    let knext = k + 1
+    meas tran topen when v(xdut.damp_off)=$&half rise=$&knext
+    let idle = topen - tclose
+    if idle < idle_min
+      let idle_min = idle
+    end
+    meas tran ton when v(xdut.gnd_off)=$&half fall=$&k
+    meas tran toff when v(xdut.gnd_off)=$&half rise=$&k
+    let toff = toff + 5n
+    meas tran overlap integ cross from=$&ton to=$&toff
+    if overlap > overlap_max
+      let overlap_max = overlap
+    end
+    let k = k + 1
+  end
+
+  meas tran lxmax_$run max v(lx_sw)
+  meas tran lxmin_$run min v(lx_sw)
+
+  let f_idle = idle_min*1e9
+  let f_overlap = overlap_max*1e12
+  let f_lxmax = lxmax_$run
+  let f_lxmin = lxmin_$run
+  echo "run_packets_to_regulation__$run = $&f_count"
+  echo "run_idle_min_ns__$run = $&f_idle"
+  echo "run_overlap_pc__$run = $&f_overlap"
+  echo "run_lx_sw_max_v__$run = $&f_lxmax"
+  echo "run_lx_sw_min_v__$run = $&f_lxmin"
+  let index = index + 1
+end
+
+* ==============================================================================
+* en falling 390 ns into a battery energize, and halfway through its drain
+* ==============================================================================
+alterparam prail=0.025
+alterparam steer=1
+alterparam en_fall=1
+reset
+save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
+tran 1n 3u 0 50n
+meas tran tenergize when v(xdut.gnd_off)=$&half fall=1
+meas tran tdrain when v(xdut.gnd_off)=$&half rise=1
+let fall_energize = tenergize + 390n
+let fall_drain = tdrain + 60n
+
+set runs = ( energize drain )
+let index = 0
+foreach run $runs
+  if index = 0
+    alterparam en_fall=$&fall_energize
+  else
+    alterparam en_fall=$&fall_drain
+  end
+  reset
+  save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
+  tran 1n 12u 0 50n
+
+  meas tran tfall_$run when v(en)=$&halfc fall=1
+  let sampled = v(cal_clk) gt half
+  let last = length(sampled) - 1
+  let prev = last - 1
+  let rising = (sampled[1,$&last] - sampled[0,$&prev]) gt 0.5
+  let tfall = tfall_$run
+  let after = time[1,$&last] ge tfall
+  meas tran lxmax_$run max v(lx_sw)
+  meas tran lxmin_$run min v(lx_sw)
+
+  let f_after = floor(mean(rising and after)*length(rising) + 0.5)
+  let f_lxmax = lxmax_$run
+  let f_lxmin = lxmin_$run
+  echo "run_packets_after_en__$run = $&f_after"
+  echo "run_lx_sw_max_v__$run = $&f_lxmax"
+  echo "run_lx_sw_min_v__$run = $&f_lxmin"
+  let index = index + 1
+end
+.endc
+.end

@@ -1,0 +1,118 @@
+semsol-boost harvest bench
+* ------------------------------------------------------------------------------
+* harvest.sp  Steady-state harvest in a rail and a battery window
+* ------------------------------------------------------------------------------
+.include ../cells/semsol_boost.spice
+.include fixture.spice
+
+.param iph=164.5u pload=35u prail=-0.025 steer=0 en_delay=10n en_fall=1 code_rail=16 code_bat=16
+.csparam vbatc={vbat}
+.csparam vddc={vdd}
+.csparam ploadc={pload}
+
+* precharge: rail outside the band, PV at its trip, latches idle
+.ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
+.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
+.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
+
+.control
+set wins = ( rail battery )
+let half = vbatc/2
+let rload = vddc*vddc/ploadc
+let index = 0
+
+foreach win $wins
+
+  * window set-up: the rail starts 25 mV below or above its set point
+  if index = 0
+    alterparam prail=-0.025
+    alterparam steer=0
+  else
+    alterparam prail=0.025
+    alterparam steer=1
+  end
+  reset
+  save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(lx_sw) v(lx_pv) v(cal_clk) v(xdut.damp_off)
+  tran 1n 1.0m 0 200n
+
+  * packets 5 to 45
+  meas tran ta_$win when v(cal_clk)=$&half rise=5
+  meas tran tb_$win when v(cal_clk)=$&half rise=45
+  let ta = ta_$win
+  let tb = tb_$win
+  let span = tb - ta
+
+  * powers at the pins
+  let p_pv   = v(pv)*i(vpvm)
+  let p_rail = v(railn)*i(vrm)
+  let p_vctl = v(railn)*i(vcm)
+  let p_vbat = -v(vbat)*i(vbm)
+  let p_load = v(railn)*v(railn)/rload
+  meas tran ppv_$win   avg p_pv   from=$&ta to=$&tb
+  meas tran prail_$win avg p_rail from=$&ta to=$&tb
+  meas tran pvctl_$win avg p_vctl from=$&ta to=$&tb
+  meas tran pvbat_$win avg p_vbat from=$&ta to=$&tb
+  meas tran pload_$win avg p_load from=$&ta to=$&tb
+  meas tran vpv_$win   avg v(pv)  from=$&ta to=$&tb
+
+  * lx_sw excursions and time above the battery
+  meas tran lxmax_$win max v(lx_sw) from=$&ta to=$&tb
+  meas tran lxmin_$win min v(lx_sw) from=$&ta to=$&tb
+  let above = v(lx_sw) gt v(vbat)
+  meas tran tabove_$win integ above from=$&ta to=$&tb
+
+  * charge per packet from the battery pin and the controller supply
+  meas tran qvbat_$win integ i(vbm) from=$&ta to=$&tb
+  meas tran qvctl_$win integ i(vcm) from=$&ta to=$&tb
+
+  * ring 200 ns after Mdamp closes on packet 44
+  meas tran tdamp_$win when v(xdut.damp_off)=$&half fall=44
+  meas tran tnext_$win when v(xdut.damp_off)=$&half rise=45
+  let td = tdamp_$win
+  let tn = tnext_$win
+  let ring_from = td + 200n
+  let ring_to = td + 400n
+  let ring = abs(v(lx_sw) - v(lx_pv))
+  meas tran ring_$win max ring from=$&ring_from to=$&ring_to
+
+  * static battery draw in the idle after packet 44
+  let idle_from = td + 2u
+  let idle_to = tn - 100n
+  meas tran pvbatidle_$win avg p_vbat from=$&idle_from to=$&idle_to
+
+  * window figures for the combination
+  let f_ppv = ppv_$win*1e6
+  let f_prail = prail_$win*1e6
+  let f_pvctl = pvctl_$win*1e6
+  let f_pvbat = pvbat_$win*1e6
+  let f_pload = pload_$win*1e6
+  let f_vpv = vpv_$win
+  let f_fpv = 40/span/1e3
+  let f_lxmax = lxmax_$win
+  let f_lxmin = lxmin_$win
+  let f_above = tabove_$win/40*1e9
+  let f_qvbat = qvbat_$win/40*1e12
+  let f_qvctl = qvctl_$win/40*1e12
+  let f_ring = ring_$win*1e3
+  let f_static = -pvbatidle_$win*1e6
+  let f_legs = 0
+  echo "win_ppv_uw_$win = $&f_ppv"
+  echo "win_prail_uw_$win = $&f_prail"
+  echo "win_pvctl_uw_$win = $&f_pvctl"
+  echo "win_pvbat_uw_$win = $&f_pvbat"
+  echo "win_pload_uw_$win = $&f_pload"
+  echo "win_vpv_v_$win = $&f_vpv"
+  echo "win_fpv_khz_$win = $&f_fpv"
+  echo "win_lxmax_v_$win = $&f_lxmax"
+  echo "win_lxmin_v_$win = $&f_lxmin"
+  echo "win_above_ns_$win = $&f_above"
+  echo "win_qvbat_pc_$win = $&f_qvbat"
+  echo "win_qvctl_pc_$win = $&f_qvctl"
+  echo "win_ring_mv_$win = $&f_ring"
+  echo "win_pstatic_uw_$win = $&f_static"
+  echo "win_plegs_uw_$win = $&f_legs"
+
+  let index = index + 1
+end
+.endc
+.end

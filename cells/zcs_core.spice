@@ -1,0 +1,164 @@
+* ------------------------------------------------------------------------------
+* zcs_core.spice  Zero-current detection, rail switch and sample
+* ------------------------------------------------------------------------------
+* A higher trim code opens the switch later. vctl is not used inside.
+
+.include rail_switch.spice
+.include zero_current_comparator.spice
+.include trim_dac.spice
+.include sample_latch.spice
+
+.subckt zcs_core lx_sw rail vbat vctl vss ib_zcs zen bat_mode rail_go bat_go
++ bat_off tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 bat_on stop pair_off
++ cal_clk cal_sample cal_battery
+
+* ------------------------------------------------------------------------------
+* Blocks
+* ------------------------------------------------------------------------------
+xrs    lx_sw rail vbat vss pair_on bat_mode pair_off rail_switch
+
+xcmp   lx_sw rail vbat vss ib_zcs zen en_rail en_bat go go_n
++      tap_rail tap_bat trip zero_current_comparator
+
+xdac   tap_rail tap_bat ib_zcs vbat vss en_rail en_bat
++      tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0 trim_dac
+
+xsl    lx_sw rail vbat vss zen bat_mode trigger cal_clk cal_sample cal_battery
++      sample_latch
+
+* ------------------------------------------------------------------------------
+* Bias diode, 100 nA from ib_zcs
+* ------------------------------------------------------------------------------
+* The W/L of two of the unit fingers that every sink is built from, as two
+* stacked groups of four, because this device's mismatch scales every sink,
+* the trim step and the offset of both legs together. A single finger pair
+* gave about 15 % sigma on the step at ss_cold, and a 2 um length shifts
+* the ratio to the 1 um sinks by about 30 %.
+xn_bias_top ib_zcs ib_zcs bias_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4
++           ad=0.29 as=0.435 pd=3.16 ps=4.74
+xn_bias_bot bias_mid ib_zcs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4
++           ad=0.29 as=0.435 pd=3.16 ps=4.74
+
+* ------------------------------------------------------------------------------
+* Enables
+* ------------------------------------------------------------------------------
+xi_mode  bat_mode  mode_n   vbat vss zcs_inv
+xg_rail  zen       mode_n   rail_n   vbat vss zcs_nand2
+xi_rail  rail_n    en_rail  vbat vss zcs_inv
+xg_bat   zen       bat_mode bat_n    vbat vss zcs_nand2
+xi_bat   bat_n     en_bat   vbat vss zcs_inv
+
+* ------------------------------------------------------------------------------
+* Stop latch
+* ------------------------------------------------------------------------------
+* The comparator holds trip low until its drain starts, so a trip while
+* rail_go or bat_go is high is the zero crossing of this drain. stop is
+* cleared when the drain command falls rather than zen, because zen falls a
+* few gates earlier and would briefly close the switch again.
+xg_go    rail_go   bat_go   go_n     vbat vss zcs_nor2
+xi_go    go_n      go       vbat vss zcs_inv
+xg_stop  trip      go       stop_set_n vbat vss zcs_nand2
+xl_stop  stop_set_n stop_b  stop_q   vbat vss zcs_nand2
+xl_stopb stop_q    go       stop_b   vbat vss zcs_nand2
+xo_stop  stop_b    stop     vbat vss zcs_inv wp=2 wn=1
+
+* ------------------------------------------------------------------------------
+* Switch commands
+* ------------------------------------------------------------------------------
+xg_pair  rail_go   stop_b   pair_on_n vbat vss zcs_nand2 wp=1 wn=1
+xi_pair  pair_on_n pair_on  vbat vss zcs_inv wp=4 wn=2
+xg_batsw bat_go    stop_b   bat_on_n  vbat vss zcs_nand2 wp=1 wn=1
+xi_batsw bat_on_n  bat_on   vbat vss zcs_inv wp=4 wn=2
+
+* ------------------------------------------------------------------------------
+* Sample trigger
+* ------------------------------------------------------------------------------
+* A drain has run once either switch was commanded on. The trigger fires
+* when the switch of this packet is commanded off and its gate reads off.
+xl_ran   pair_on_n bat_on_n ran_b  ran      vbat vss zcs_nand3
+xl_ranb  ran       zen     ran_b    vbat vss zcs_nand2
+
+xg_roff  pair_off  pair_on_n mode_n  rail_open_n vbat vss zcs_nand3
+xg_boff  bat_off   bat_on_n  bat_mode bat_open_n vbat vss zcs_nand3
+xg_open  rail_open_n bat_open_n opened vbat vss zcs_nand2
+xg_trig  ran       opened    trigger_n vbat vss zcs_nand2
+xi_trig  trigger_n trigger   vbat vss zcs_inv
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+cw_vctl        vctl        vss 5f
+cw_lx_sw       lx_sw       vss 50f
+cw_rail        rail        vss 50f
+cw_vbat        vbat        vss 50f
+cw_ib_zcs      ib_zcs      vss 20f
+cw_zen         zen         vss 10f
+cw_bat_mode    bat_mode    vss 10f
+cw_rail_go     rail_go     vss 5f
+cw_bat_go      bat_go      vss 5f
+cw_bat_off     bat_off     vss 5f
+cw_tr4         tr4         vss 5f
+cw_tr3         tr3         vss 5f
+cw_tr2         tr2         vss 5f
+cw_tr1         tr1         vss 5f
+cw_tr0         tr0         vss 5f
+cw_tb4         tb4         vss 5f
+cw_tb3         tb3         vss 5f
+cw_tb2         tb2         vss 5f
+cw_tb1         tb1         vss 5f
+cw_tb0         tb0         vss 5f
+cw_bat_on      bat_on      vss 20f
+cw_stop        stop        vss 10f
+cw_pair_off    pair_off    vss 10f
+cw_cal_clk     cal_clk     vss 10f
+cw_cal_sample  cal_sample  vss 10f
+cw_cal_battery cal_battery vss 10f
+
+.ends zcs_core
+
+* ------------------------------------------------------------------------------
+* Logic gates
+* ------------------------------------------------------------------------------
+.subckt zcs_inv a y vdd vss wp=1 wn=0.5
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++  pd={2*wp+0.58} ps={2*wp+0.58}
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++  pd={2*wn+0.58} ps={2*wn+0.58}
+.ends zcs_inv
+
+.subckt zcs_nand2 a b y vdd vss wp=0.5 wn=0.5
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++   pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
++   pd={2*wp+0.58} ps={2*wp+0.58}
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++   pd={2*wn+0.58} ps={2*wn+0.58}
+xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
++   pd={2*wn+0.58} ps={2*wn+0.58}
+.ends zcs_nand2
+
+.subckt zcs_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
++   pd=1.58 ps=1.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
++   pd=1.58 ps=1.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
++   pd=1.58 ps=1.58
+xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
++   pd=2.08 ps=2.08
+xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
++   pd=2.08 ps=2.08
+xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
++   pd=2.08 ps=2.08
+.ends zcs_nand3
+
+.subckt zcs_nor2 a b y vdd vss
+xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
++   pd=2.58 ps=2.58
+xpb y b p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
++   pd=2.58 ps=2.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
++   pd=1.58 ps=1.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
++   pd=1.58 ps=1.58
+.ends zcs_nor2

@@ -1,0 +1,186 @@
+======================================
+semsol-boost design review
+======================================
+
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the plan's reviews and their coverage
+.. ----------------------------------------------------------------------------
+
+1 Scope
+=======
+
+The architecture plan of semsol-boost was reviewed twice before the first
+transistor cut. The first review worked concrete cases at the worst corners
+through the plan. The second worked five further cases through the plan and the
+specification, again by hand. The plan was fixed after each. Every finding is
+listed below with its failing case, its severity, the fix and the bench row or
+run that covers it. A finding whose part is not built yet names the milestone
+that brings it, and its case stands in the pending list.
+
+2 First review
+==============
+
+The table below holds the first review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Dead times from fixed delays in the rail domain left 6 ns between Mgnd
+       opening and the output switch closing at ss_cold, so lx_sw sat on Mbat's
+       junction clamp (2.35 to 2.5 V) for 4 to 5 ns every packet.
+     - serious
+     - Break-before-make handshakes on the gates, sensed in the vbat domain
+       after the level shifters. Each drain is armed before the edge, so the
+       shifter delay lies outside the dead time. The rail pair swings between
+       0 V and the rail and clamps lx_sw near rail plus one threshold.
+     - Rows lx_sw_max_harvest, lx_sw_min_harvest, lx_sw_max_loadstep and
+       lx_sw_min_loadstep at every corner; harvest prints above_vbat_ns.
+   * - R2
+     - Mdamp driven from the rail had 0.50 V of gate drive against a 0.81 V
+       threshold at ss_cold, so the tank rang for about 18 us and drove lx_sw
+       to -0.85 V after battery packets.
+     - serious
+     - Mdamp driven from vbat through its own shifter, in series with a
+       res_high_po resistor near 1.9 kohm, closed only after the sample.
+     - Rows ring_after_damp and lx_sw_min_harvest at every corner.
+   * - R3
+     - cal_clk marked the drain's end while the sample was valid 10 to 12 ns
+       later; a packet-clocked search used the previous packet's sample.
+     - serious
+     - The sample is taken 5 ns after the opened switch's gate is sensed off;
+       cal_clk rises from the latch's decision; Mdamp closes after it.
+     - Rows sample_reads_early and sample_reads_late (zcs_trim, a known
+       answer with plus and minus 0.2 mA at opening) at every corner. The
+       logic's side comes with the calibration logic (milestone three).
+   * - R4
+     - An edge-triggered start stalled after one packet from an open-circuit
+       cell; a level-triggered start with no blank overlapped Mgnd and Mbat for
+       about 4 ns, up to 1.6 nJ from the battery.
+     - serious
+     - Level-sensitive request, a 400 ns blank one-shot after every sample,
+       gate handshakes, and every latch idle with en low once no packet is in
+       flight.
+     - The enable bench (rows enable_idle and enable_overlap) starts from
+       0.525 V with the rail at either band edge, at every corner including
+       ss_cold and ff_hot.
+   * - R5
+     - A 2 mV threshold difference put the model and the transistors in
+       different steering modes for about 40 packets.
+     - serious
+     - Rail and battery windows with steering forced by the precharge; the
+       row takes the worse window.
+     - The windows exist in harvest; the model bench comes with milestone
+       three.
+   * - R6
+     - The benches took about 245 CPU minutes, and the whole-cycle harvest
+       grew without bound as efficiency fell.
+     - serious
+     - Fixed rail and battery windows of 40 packets combined by the rail
+       balance; TMAX and minutes on every bench; the whole cycle is a make
+       target.
+     - tests/test_windows.py (the combination); the CI wall time in the
+       README. The planted efficiency fault comes with the model (milestone
+       three).
+   * - R7
+     - One trim code for both drains: Mbat's resistance moves 1.3 times over
+       the corners and the rail pair's 2.7 times, so battery drains opened 1 to
+       3 mA early.
+     - moderate
+     - A separate 5-bit battery code.
+     - zcs_trim prints i_open_battery_ma; row trim_bat_in_range.
+   * - R8
+     - A standard-threshold rail pair cost 70 to 120 pJ of gate drive a packet
+       at tt against 45 pJ.
+     - moderate
+     - pfet_01v8_lvt rail pair sized at ss_cold, gates swung only to the rail
+       in rail mode.
+     - harvest prints gate_charge_vbat_pc and charge_vctl_pc.
+   * - R9
+     - A trim range chosen in millivolts at tt covered too little current at
+       ss_cold.
+     - moderate
+     - Range and step set at ss_cold from the switch resistance there.
+     - Rows trim_rail_in_range and trim_bat_in_range, and their 20-seed
+       versions at ss_cold.
+   * - R10
+     - At ss_cold the rail-packet ripple averaged 16 to 20 mV under vmpp,
+       leaving 0 to 1 mV of the PV row.
+     - moderate
+     - A built-in PV comparator offset of about 12 mV and an on-time held
+       within 10 %.
+     - Rows vpv_average and vpv_average_mismatch. The on-time moved 15 %
+       either way at ss_cold is not run yet.
+   * - R11
+     - The zero-current comparator's legs draw from the nodes it senses, so
+       P(vctl) missed up to 0.3 uW of bias.
+     - moderate
+     - See S4: the legs cannot be fed from vctl, so bias_power_uw counts them.
+     - Row bias_power.
+   * - R12
+     - The logic's slow Liberty (1.76 V) lies above the 1.75 V battery floor.
+     - minor
+     - Time the slow corner with the 1.60 V library.
+     - The flow (milestone three).
+
+3 Second review
+===============
+
+The table below holds the second review's cases, each worked once in the
+shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The battery trim search opens Mbat early on purpose; with the rail pair
+       parked at vbat nothing clamps lx_sw below Mbat's junction near 2.5 V,
+       and no bench printed lx_sw during the search.
+     - serious
+     - To be filled from the zcs_trim run.
+     - Row battery_search_lx_max (zcs_trim) at every corner.
+   * - S2
+     - Steering reaches the battery about 130 packets after the rail first
+       reaches its set point, so within 64 packets the battery code has not
+       been searched at all.
+     - serious
+     - The calibration logic alternates rail and battery packets after reset
+       until both codes settle, and settle_packets counts to the later code.
+     - The calibration bench (milestone three).
+   * - S3
+     - en falling 390 ns into a battery energize opened every switch with
+       8 mA in the inductor.
+     - serious
+     - A falling en only blocks new packets. The packet latch is reset by en
+       only before the packet is armed; Mpv stays closed while en or a packet
+       is high.
+     - Rows enable_fall_lx_max, enable_fall_lx_min and enable_fall_finishes
+       (enable bench, en falling in energize and in a drain).
+   * - S4
+     - A common-gate comparator takes its legs through the sensed nodes, which
+       a 1.0 V vctl cannot feed in a battery drain, so bias_power_uw read at
+       vctl alone misses them.
+     - moderate
+     - bias_power_uw is vctl power plus the legs' power from lx_sw, rail and
+       vbat and the static battery draw, from device currents in the bench.
+     - Row bias_power.
+   * - S5
+     - The calibration outputs had no stated level and the logic no vbat-level
+       reset; a d_cosim bridge threshold set by the bench would hide it.
+     - moderate
+     - cal_clk, cal_sample and cal_battery are vbat level; a vbat-level
+       cal_reset_n follows en. The d_cosim bridge thresholds at 0.3 and 0.7 of
+       vbat come with the logic.
+     - The ports exist now; the bridge comes with milestone three.
