@@ -35,7 +35,7 @@ foreach run $runs
   alterparam en_fall=1
   reset
   save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
-  tran 1n 30u 0 50n
+  tran 1n 12u 0 20n
 
   * packets until the PV request first drops
   meas tran treg_$run when v(xdut.req)=$&halfc fall=1
@@ -94,23 +94,25 @@ alterparam steer=1
 alterparam en_fall=1
 reset
 save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
-tran 1n 3u 0 50n
+tran 1n 3u 0 20n
 meas tran tenergize when v(xdut.gnd_off)=$&half fall=1
 meas tran tdrain when v(xdut.gnd_off)=$&half rise=1
 let fall_energize = tenergize + 390n
 let fall_drain = tdrain + 60n
+set fall_e = "$&fall_energize"
+set fall_d = "$&fall_drain"
 
 set runs = ( energize drain )
 let index = 0
 foreach run $runs
   if index = 0
-    alterparam en_fall=$&fall_energize
+    alterparam en_fall=$fall_e
   else
-    alterparam en_fall=$&fall_drain
+    alterparam en_fall=$fall_d
   end
   reset
   save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
-  tran 1n 12u 0 50n
+  tran 1n 12u 0 20n
 
   meas tran tfall_$run when v(en)=$&halfc fall=1
   let sampled = v(cal_clk) gt half

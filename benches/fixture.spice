@@ -5,9 +5,14 @@
 * ==============================================================================
 * Simulator
 * ==============================================================================
-* Gear integration and a tight charge tolerance: with the defaults ngspice
-* steps across logic edges, and trapezoidal ringing flips latches.
-.option method=gear chgtol=1e-16 trtol=5 klu
+* Gear integration, a tight charge tolerance and trtol 2: with looser
+* tolerances ngspice takes steps of several nanoseconds across logic edges,
+* lands latches in the wrong state and misses one-shot pulses (the design
+* notes, section 4). reltol 2e-3 takes a quarter fewer points than 1e-3 and
+* moved the packet edges of a battery window at tt by under 6 ns. Each deck
+* sets TMAX 20 ns on its transient: with 200 ns a whole packet start fell
+* into one step about once in 16 packets.
+.option method=gear chgtol=1e-16 trtol=2 reltol=2e-3 klu
 
 * ==============================================================================
 * PV cell
@@ -86,3 +91,8 @@ ccclk cal_clk     0 20f
 ccsmp cal_sample  0 20f
 ccbat cal_battery 0 20f
 ccrst cal_reset_n 0 20f
+
+* The one-shots' threshold dividers float while idle; started at vss, since
+* floating xhigh_po nodes otherwise give a false operating point.
+.ic v(xdut.xton.divider)=0 v(xdut.xton.level)=0 v(xdut.xton.foot)=0
+.ic v(xdut.xblank.divider)=0 v(xdut.xblank.level)=0 v(xdut.xblank.foot)=0

@@ -21,6 +21,16 @@ let half = vbatc/2
 let rload = vddc*vddc/ploadc
 let index = 0
 
+* packets skipped and measured in each window, and the window's length:
+* 12 packets of at least 54 kHz. TMAX 20 ns: with 200 ns ngspice took
+* whole packet starts in one step and landed latches in wrong states.
+let nskip = 3
+let nmeas = 8
+let nlast = nskip + nmeas
+let nring = nlast - 1
+let tstop = 0.23m
+let tmax = 20n
+
 foreach win $wins
 
   * window set-up: the rail starts 25 mV below or above its set point
@@ -33,11 +43,16 @@ foreach win $wins
   end
   reset
   save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(lx_sw) v(lx_pv) v(cal_clk) v(xdut.damp_off)
-  tran 1n 1.0m 0 200n
+  save @r.xdut.xzcs.xcmp.xrr_ref.rbody[i] @r.xdut.xzcs.xcmp.xrr_sense.rbody[i]
+  save @r.xdut.xzcs.xcmp.xrb_ref.rbody[i] @r.xdut.xzcs.xcmp.xrb_sense.rbody[i]
+  save @m.xdut.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
+  tran 1n $&tstop 0 $&tmax
 
-  * packets 5 to 45
-  meas tran ta_$win when v(cal_clk)=$&half rise=5
-  meas tran tb_$win when v(cal_clk)=$&half rise=45
+  * packets nskip to nlast
+  meas tran ta_$win when v(cal_clk)=$&half rise=$&nskip
+  meas tran tb_$win when v(cal_clk)=$&half rise=$&nlast
   let ta = ta_$win
   let tb = tb_$win
   let span = tb - ta
@@ -65,9 +80,22 @@ foreach win $wins
   meas tran qvbat_$win integ i(vbm) from=$&ta to=$&tb
   meas tran qvctl_$win integ i(vcm) from=$&ta to=$&tb
 
-  * ring 200 ns after Mdamp closes on packet 44
-  meas tran tdamp_$win when v(xdut.damp_off)=$&half fall=44
-  meas tran tnext_$win when v(xdut.damp_off)=$&half rise=45
+  * zero-current comparator legs and stages, from lx_sw, rail and vbat
+  let p_lrr = v(railn)*@r.xdut.xzcs.xcmp.xrr_ref.rbody[i]
+  let p_lrs = v(lx_sw)*@r.xdut.xzcs.xcmp.xrr_sense.rbody[i]
+  let p_lbr = v(vbat)*@r.xdut.xzcs.xcmp.xrb_ref.rbody[i]
+  let p_lbs = v(lx_sw)*@r.xdut.xzcs.xcmp.xrb_sense.rbody[i]
+  let i_stg = @m.xdut.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
+  let p_stg = v(vbat)*i_stg
+  meas tran plrr_$win avg p_lrr from=$&ta to=$&tb
+  meas tran plrs_$win avg p_lrs from=$&ta to=$&tb
+  meas tran plbr_$win avg p_lbr from=$&ta to=$&tb
+  meas tran plbs_$win avg p_lbs from=$&ta to=$&tb
+  meas tran pstg_$win avg p_stg from=$&ta to=$&tb
+
+  * ring 200 ns after Mdamp closes on the last packet but one
+  meas tran tdamp_$win when v(xdut.damp_off)=$&half fall=$&nring
+  meas tran tnext_$win when v(xdut.damp_off)=$&half rise=$&nlast
   let td = tdamp_$win
   let tn = tnext_$win
   let ring_from = td + 200n
@@ -87,15 +115,15 @@ foreach win $wins
   let f_pvbat = pvbat_$win*1e6
   let f_pload = pload_$win*1e6
   let f_vpv = vpv_$win
-  let f_fpv = 40/span/1e3
+  let f_fpv = nmeas/span/1e3
   let f_lxmax = lxmax_$win
   let f_lxmin = lxmin_$win
-  let f_above = tabove_$win/40*1e9
-  let f_qvbat = qvbat_$win/40*1e12
-  let f_qvctl = qvctl_$win/40*1e12
+  let f_above = tabove_$win/nmeas*1e9
+  let f_qvbat = qvbat_$win/nmeas*1e12
+  let f_qvctl = qvctl_$win/nmeas*1e12
   let f_ring = ring_$win*1e3
   let f_static = -pvbatidle_$win*1e6
-  let f_legs = 0
+  let f_legs = (abs(plrr_$win) + abs(plrs_$win) + abs(plbr_$win) + abs(plbs_$win) + abs(pstg_$win))*1e6
   echo "win_ppv_uw_$win = $&f_ppv"
   echo "win_prail_uw_$win = $&f_prail"
   echo "win_pvctl_uw_$win = $&f_pvctl"

@@ -48,8 +48,9 @@ xp_otblow  potb pgate vctl vctl sky130_fd_pr__pfet_01v8_lvt w=2 l=12 m=3
 +          ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_otbup   ib_otb pgate potb vctl sky130_fd_pr__pfet_01v8_lvt w=5 l=2 m=3
 +          ad=1.45 as=1.45 pd=10.58 ps=10.58
-* The rail comparator is dynamic and takes no bias, so its pin is driven
-* by one unit held off with its gate at vctl (leakage only).
+* The rail comparator sets its own current with a resistor tail and takes
+* no bias, so its pin is driven by one unit held off with its gate at vctl
+* (leakage only).
 xp_rclow   prc vctl vctl vctl sky130_fd_pr__pfet_01v8_lvt w=2 l=12
 +          ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_rcup    ib_rc vctl prc vctl sky130_fd_pr__pfet_01v8_lvt w=5 l=2

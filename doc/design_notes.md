@@ -13,42 +13,45 @@ Each note records a design failure met while building the first transistor cut: 
 | 1.5 | The stage leaked about 17 uA from vbat at ff_hot. | Mbat as a 2700 um standard PMOS; idle PMOS at L = 0.15 um leak about 6 nA/um at ff_hot. | Mbat in pfet_01v8_hvt (3200 um, 1.19 ohm at tt); idle pull-ups at L = 0.18 um. 11.9 nA at ff_hot. |
 | 1.6 | lx_sw reached Mbat's junction clamp (2.3 V at ss_cold) when bat_on came 800 ps after gnd_off. | lx_sw slews at 1.8 to 2.2 V/ns once Mgnd opens, faster than planned, because the stage puts about 4.3 pF on lx_sw. | The sequencer arms each drain before the edge, so gnd_off crosses two gates to bat_go and rail_go; the path must stay under 400 ps at ss_cold. |
 
-## 3 Comparators, one-shot and bias
+## 2 Comparators, one-shot and bias
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 3.1 | The PV comparator took 4.2 us to trip on the rising ramp (pv_comparator block bench, tt). | The first stage's mirror output swung 0.28 V on about 0.25 pF after each packet's drop. | A current-mode second stage in which every node but the output is a diode: 1.39 us at tt. |
-| 3.2 | The PV comparator took 1.1 us to fall. | A weak-inversion NMOS mirror with a large gate. | 1:1 mirrors with smaller gates and an 8 times tail from 40 nA. |
-| 3.3 | The PV comparator's output inverter leaked 0.4 uA at ff_hot. | A short lvt PMOS, with the second-stage output resting about 0.1 V inside the rail near the trip. | L = 4 um output devices. |
-| 3.4 | A DC sweep showed the same PV threshold up and down. | ngspice's DC sweep restarts each point and cannot show hysteresis. | Thresholds are taken from a slow transient ramp. |
-| 3.5 | The on-time collapsed to 127 ns. | A switched 16:1 mirror kicked the shared gate by 45 mV. | A 1:1 mirror at 60 nA and a replica of the run switch in the diode leg. |
-| 3.6 | The on-time detector took about 200 ns to respond at ss_cold. | A plain inverter is subthreshold at its trip at 0.95 V and 0 C. | A comparator biased only while the one-shot runs. |
-| 3.7 | The on-time spread was +17 % and -12 % over the corners. | The MIM capacitor moves 11.5 % each way, and the threshold was a plain fraction of vctl. | The threshold divider stands on an lvt diode: -4 % and +3 %. |
-| 3.8 | The on-time detector drew 10 uA while idle. | Current flowed through its input pair into the held-low output. | The load supply is cut by a PMOS and the divider switched at its top. |
-| 3.9 | Short lvt PMOS leaked about 157 nA each at ff_hot (W = 0.84 um, L = 0.35 um). | lvt threshold at 70 C. | Logic PMOS are pfet_01v8. |
-| 3.10 | Rail comparator decisions depended on the previous one. | A bare StrongARM on the 6 Mohm taps kicked them by about 170 mV, and they took microseconds to recover. | A continuous resistor-loaded preamplifier with 100 fF on its outputs ahead of the latch. |
-| 3.11 | The rail comparator had 2 to 3 mV more hysteresis than designed. | The NAND latch loaded its two inputs differently in each held state. | Equal inverters on both outputs feeding a NOR latch. |
-| 3.12 | A rail comparator decision flipped at -11 mV in simulation. | TMAX of 20 ns let ngspice step through the regeneration. | The block bench uses TMAX 5 ns. |
-| 3.13 | The tap-select devices did not switch. | Gate and source swapped in the netlist. | Corrected; the block bench catches it. |
-| 3.14 | The rail comparator's offset sigma was above 8 mV at ss_cold (8 seeds). | Minimum-size latch pair, preamplifier gain of about 3 at ss_cold. | A larger latch pair, longer cross-coupled devices and 2.5 Mohm loads: sigma about 2.9 mV. |
+| 2.1 | The PV comparator took 4.2 us to trip on the rising ramp (pv_comparator block bench, tt). | The first stage's mirror output swung 0.28 V on about 0.25 pF after each packet's drop. | A current-mode second stage in which every node but the output is a diode: 1.39 us at tt. |
+| 2.2 | The PV comparator took 1.1 us to fall. | A weak-inversion NMOS mirror with a large gate. | 1:1 mirrors with smaller gates and an 8 times tail from 40 nA. |
+| 2.3 | The PV comparator's output inverter leaked 0.4 uA at ff_hot. | A short lvt PMOS, with the second-stage output resting about 0.1 V inside the rail near the trip. | L = 4 um output devices. |
+| 2.4 | A DC sweep showed the same PV threshold up and down. | ngspice's DC sweep restarts each point and cannot show hysteresis. | Thresholds are taken from a slow transient ramp. |
+| 2.5 | The on-time collapsed to 127 ns. | A switched 16:1 mirror kicked the shared gate by 45 mV. | A 1:1 mirror at 60 nA and a replica of the run switch in the diode leg. |
+| 2.6 | The on-time detector took about 200 ns to respond at ss_cold. | A plain inverter is subthreshold at its trip at 0.95 V and 0 C. | A comparator biased only while the one-shot runs. |
+| 2.7 | The on-time spread was +17 % and -12 % over the corners. | The MIM capacitor moves 11.5 % each way, and the threshold was a plain fraction of vctl. | The threshold divider stands on an lvt diode: -4 % and +3 %. |
+| 2.8 | The on-time detector drew 10 uA while idle. | Current flowed through its input pair into the held-low output. | The load supply is cut by a PMOS and the divider switched at its top. |
+| 2.9 | Short lvt PMOS leaked about 157 nA each at ff_hot (W = 0.84 um, L = 0.35 um). | lvt threshold at 70 C. | Logic PMOS are pfet_01v8. |
+| 2.10 | Rail comparator decisions depended on the previous one. | A bare StrongARM on the 6 Mohm taps kicked them by about 170 mV, and they took microseconds to recover. | A continuous resistor-loaded preamplifier with 100 fF on its outputs ahead of the latch. |
+| 2.11 | The rail comparator had 2 to 3 mV more hysteresis than designed. | The NAND latch loaded its two inputs differently in each held state. | Equal inverters on both outputs feeding a NOR latch. |
+| 2.12 | A rail comparator decision flipped at -11 mV in simulation. | TMAX of 20 ns let ngspice step through the regeneration. | The block bench uses TMAX 5 ns. |
+| 2.13 | The tap-select devices did not switch. | Gate and source swapped in the netlist. | Corrected; the block bench catches it. |
+| 2.14 | The rail comparator's offset sigma was above 8 mV at ss_cold (8 seeds). | Minimum-size latch pair, preamplifier gain of about 3 at ss_cold. | A larger latch pair, longer cross-coupled devices and 2.5 Mohm loads: sigma about 2.9 mV. |
+| 2.15 | In whole-circuit runs the rail comparator's latch resolved either way when ngspice stepped across its clock edge, so packets went to the wrong output. | A latch that regenerates from a few millivolts at the clock edge settles on either side within one long step. | The decision is made by a continuous two-stage comparator with a resistor tail; the clock only samples its logic level into a master-slave pair whose nodes hold 100 fF behind keepers of under 0.5 uA, so no step of up to 100 ns can carry a node across its trip. |
 
-## 4 Zero-current core
-
-| # | Failure | Cause | Fix |
-|---|---|---|---|
-| 4.1 | Mirror ratios in the comparator's sinks came out 2.5 times off. | Single-finger sinks of different widths fell into different model bins. | Every sink is built from one unit finger, scaled by nf. |
-| 4.2 | The comparator's bias line jumped 36 mV when zen rose and took 1.5 us to recover. | The sink drains step up and couple into nb, which a 100 nA diode recharges slowly. | Smaller sink fingers and a 1.9 um by 1.9 um MIM capacitor from en_n to nb that returns the same charge: within 2 mV by 400 ns at every corner. |
-| 4.3 | The arm and stop latches set falsely in simulation. | A slow comparator edge, and trapezoidal integration with coarse steps. | A Schmitt trigger on the comparator output; gear integration in the benches. |
-| 4.4 | The sample latch's StrongARM decided wrongly when its decision fell inside one time step. | Regeneration faster than the step the simulator took. | A weak tail, so the integration phase lasts about 1 ns. |
-| 4.5 | The StrongARM's kickback pulled its rail reference down by 60 mV. | Narrow transmission gates into an unloaded reference. | Wider transmission gates and a 150 fF MOS hold capacitor on the reference. |
-| 4.6 | The comparator threshold drifted 13 mV over the corners. | The second stage compared the low-gain first-stage output against an NMOS threshold. | Symmetric shared sinks and a PMOS-pair second stage comparing out with the reference sink node: under 3 mV. |
-| 4.7 | The comparator drew 45 uA while idle. | With the tail off, the second-stage pair conducted backwards from stage2. | stage2 is held low while idle. |
-| 4.8 | The battery leg had no second-stage headroom. | An lvt battery pair put its gate at 1.33 V. | Standard-threshold PMOS (8/1) in weak inversion. |
-| 4.9 | Battery drains never ended in the whole circuit (a battery packet at tt drove the inductor current to -25 mA). | The stop latch armed only after the comparator had first reported current above its threshold, which a 9.6 mV signal and an 85 ns comparator never did within a 125 ns drain. | See section 5. |
-
-## 2 Bench and simulator
+## 3 Zero-current core
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
-| 2.1 | Device-current vectors vanished after the first run of a multi-run deck. | ngspice's `reset` drops the save list. | The save line is repeated after every reset. |
-| 2.2 | The whole circuit stepped over logic edges, with 10 ns steps through a packet's end, and the zero-current comparator appeared to trip at 5.8 mA. | ngspice's default charge tolerance (1e-14 C) is larger than a logic node's charge, so truncation error never limits the step there. | The whole-circuit decks set a tighter charge tolerance and trtol; see the README for the run times. |
+| 3.1 | Mirror ratios in the comparator's sinks came out 2.5 times off. | Single-finger sinks of different widths fell into different model bins. | Every sink is built from one unit finger, scaled by nf. |
+| 3.2 | The comparator's bias line jumped 36 mV when zen rose and took 1.5 us to recover. | The sink drains step up and couple into nb, which a 100 nA diode recharges slowly. | Smaller sink fingers and a 1.9 um by 1.9 um MIM capacitor from en_n to nb that returns the same charge: within 2 mV by 400 ns at every corner. |
+| 3.3 | The arm and stop latches set falsely in simulation. | A slow comparator edge, and trapezoidal integration with coarse steps. | A Schmitt trigger on the comparator output; gear integration in the benches. |
+| 3.4 | The sample latch's StrongARM decided wrongly when its decision fell inside one time step. | Regeneration faster than the step the simulator took. | A weak tail, so the integration phase lasts about 1 ns. |
+| 3.5 | The StrongARM's kickback pulled its rail reference down by 60 mV. | Narrow transmission gates into an unloaded reference. | Wider transmission gates and a 150 fF MOS hold capacitor on the reference. |
+| 3.6 | The comparator threshold drifted 13 mV over the corners. | The second stage compared the low-gain first-stage output against an NMOS threshold. | Symmetric shared sinks and a PMOS-pair second stage comparing out with the reference sink node: under 3 mV. |
+| 3.7 | The comparator drew 45 uA while idle. | With the tail off, the second-stage pair conducted backwards from stage2. | stage2 is held low while idle. |
+| 3.8 | The battery leg had no second-stage headroom. | An lvt battery pair put its gate at 1.33 V. | Standard-threshold PMOS (8/1) in weak inversion. |
+| 3.9 | Battery drains never ended in the whole circuit (a battery packet at tt drove the inductor current to -25 mA). | The stop latch armed only after the comparator had first reported current above its threshold, which a 9.6 mV signal and an 85 ns comparator never did within a 125 ns drain. | Each leg's lx_sw input is switched off until its drain starts, with the PMOS source on that side held at the output, so the comparator reads current far above its threshold before the drain and has one transition to make, at the zero crossing; the stop latch takes any trip while rail_go or bat_go is high. Battery packets at tt then ended with -0.02 to -0.03 mA at Mbat's opening (harvest battery window, debug run of 40 us). |
+
+## 4 Bench and simulator
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 4.1 | Device-current vectors vanished after the first run of a multi-run deck. | ngspice's `reset` drops the save list. | The save line is repeated after every reset. |
+| 4.2 | The whole circuit stepped over logic edges, with 10 ns steps through a packet's end, and the zero-current comparator appeared to trip at 5.8 mA. | ngspice's default charge tolerance (1e-14 C) is larger than a logic node's charge, so truncation error never limits the step there. | The whole-circuit decks set a charge tolerance of 1e-16 C. |
+| 4.3 | With trtol 5 to 7, the Mgnd-seen latch of the sequencer flipped inside one 3 ns step as Mgnd opened, so no battery drain started and lx_sw sat on Mbat's junction at 2.5 V; with the default charge tolerance a whole packet start fell into one 16 ns step (harvest battery window at tt, debug runs). trtol 3 shortened the on-time by 8 % and fired a second packet at once. | Truncation error is estimated too loosely for nodes that swing in tens of picoseconds; a bistable node then settles in either state within one step. | The whole-circuit decks run gear, chgtol 1e-16, trtol 2 and reltol 2e-3; four settings of these gave the same packet edges within 6 ns. A packet then takes about 2500 time points. |
+| 4.4 | A harvest run with the plan's 5 skipped and 40 measured packets in each window would take 40 to 60 minutes, over the 30 minutes that a run may take. | About 2500 points a packet at 15 to 25 ms a point with the settings of 4.3. | Each window skips 3 packets and measures 10; the plan's 40 stand in the pending list. |
