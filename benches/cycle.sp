@@ -24,7 +24,7 @@ let rload = vddc*vddc/ploadc
 
 * to the battery, back to the rail, and to the battery again
 stop when v(xdut.bat) > $&halfc
-tran 1n 30m 0 200n
+tran 1n 30m 0 20n
 delete all
 stop when v(xdut.bat) < $&halfc
 resume

@@ -35,7 +35,7 @@ foreach run $runs
   alterparam en_fall=1
   reset
   save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
-  tran 1n 12u 0 20n
+  tran 1n 30u 0 20n
 
   * packets until the PV request first drops
   meas tran treg_$run when v(xdut.req)=$&halfc fall=1

@@ -9,13 +9,15 @@ semsol-boost design review
 1 Scope
 =======
 
-The architecture plan of semsol-boost was reviewed twice before the first
-transistor cut. The first review worked concrete cases at the worst corners
-through the plan. The second worked five further cases through the plan and the
-specification, again by hand. The plan was fixed after each. Every finding is
-listed below with its failing case, its severity, the fix and the bench row or
-run that covers it. A finding whose part is not built yet names the milestone
-that brings it, and its case stands in the pending list.
+The architecture plan of semsol-boost was reviewed twice. The first review
+worked concrete cases at the worst corners through the plan, and the plan was
+fixed after it. The second worked five further cases through the plan and the
+specification by hand; each case whose part exists in the first transistor cut
+was then run in the shortest simulation that shows it. Every finding is listed
+below with its failing case, its severity, the fix and the bench row or run
+that covers it. A finding whose part is not built yet names the milestone that
+brings it, and its case stands in the pending list. Section 4 names the review
+runs of the first transistor cut and what they printed.
 
 2 First review
 ==============
@@ -132,8 +134,9 @@ The table below holds the first review's findings.
 3 Second review
 ===============
 
-The table below holds the second review's cases, each worked once in the
-shortest simulation that shows it.
+The table below holds the second review's cases. S1 was run in zcs_trim, S3 in
+the enable bench and S4 in harvest, on the schematic. S2 and S5 concern the
+calibration logic, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -149,8 +152,12 @@ shortest simulation that shows it.
        parked at vbat nothing clamps lx_sw below Mbat's junction near 2.5 V,
        and no bench printed lx_sw during the search.
      - serious
-     - To be filled from the zcs_trim run.
-     - Row battery_search_lx_max (zcs_trim) at every corner.
+     - Still open. The case holds: with the battery code searched at tt,
+       lx_sw reached 2.42 V over the trials (zcs_trim). The suggested fix, a
+       weak section of Mbat kept on until lx_sw is below vbat and sampled
+       across, is not built.
+     - Row battery_search_lx_max (zcs_trim) at every corner, in the pending
+       list with its figure.
    * - S2
      - Steering reaches the battery about 130 packets after the rail first
        reaches its set point, so within 64 packets the battery code has not

@@ -23,9 +23,46 @@ This release is the first transistor cut: every analog block is hand-written SPI
 
 ## 2 Results
 
-The figures below come from the schematic netlists (no layout is drawn yet), at the corners that the table names.
+All figures below come from the schematic netlists: no layout is drawn yet, and the rows that the specification holds on the extracted zero-current core run on its schematic. Both trim codes sit at the reset code 16 in the whole-circuit benches. Unless a row says otherwise, a figure comes from the sign-off run `signoff run signoff/semsol_boost.toml -j 8` of 2026-12-20 at the typical corner (tt, 1.0 V rail, 1.8 V battery, 27 C).
 
-RESULTS_TABLE
+### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
+
+| Figure | Value | Limit | Row |
+|---|---|---|---|
+| Battery charging power | 27.6 uW | at least 7 uW | function_typical, function |
+| Efficiency, (rail - vctl + battery) / PV | 89.3 % | at least 60 % (75 % stretch) | efficiency, efficiency_stretch |
+| Average PV voltage | 0.451 V | 0.425 to 0.475 V | vpv_average |
+| Controller bias, vctl + zero-current legs + static battery draw | 1.83 uW | at most 3 uW | bias_power |
+| Packet frequency | 67.9 kHz | | |
+| Rail's share of time, from the rail balance | 57.0 % | | |
+| Highest and lowest lx_sw | 1.86 V, -0.16 V | at most 1.95 V, at least -0.3 V | lx_sw_max_harvest, lx_sw_min_harvest |
+| Time per packet with lx_sw above vbat | 127 ns | | |
+| Ring 200 ns to 400 ns after Mdamp closes | 0.07 mV | at most 20 mV | ring_after_damp |
+| Charge per packet from vbat (rail window) and vctl | 3.2 pC, 22.3 pC | | |
+
+Each window skips 3 packets and measures 8; the plan's windows measure 40 (design notes, section 4.4). The whole-cycle run (`make cycle`) has not been run: one rail cycle at tt is about 460 packets, an estimated 5 to 6 CPU hours with the settings that the benches need, so no whole-cycle figure stands beside the windowed one yet.
+
+LOADSTEP_ENABLE
+
+### 2.4 Zero-current core (bench zcs_trim, tt)
+
+| Figure | Value | Limit | Row |
+|---|---|---|---|
+| Rail opening current at code 16 (positive: opened early) | -0.077 mA | | zcs_untrimmed (printed) |
+| Rail opening current after the search, and its code | 0.18 mA, code 15 | at most 0.8 mA; code 1 to 30 | zcs_trimmed, trim_rail_in_range |
+| Battery opening current after the search, and its code | 0.40 mA, code 14 | code 1 to 30 | trim_bat_in_range |
+| Sample latch with +0.2 mA and -0.2 mA left at opening | 1, 0 | 1, 0 | sample_reads_early, sample_reads_late |
+| Highest lx_sw over the battery search | 2.42 V | at most 1.95 V | battery_search_lx_max (unmet, in the pending list) |
+
+zcs_trimmed is held at ss_cold with 20 seeds; the value above is the tt run of `make bench BENCH=zcs_trim`.
+
+### 2.5 Other corners
+
+CORNERS
+
+### 2.6 Run times
+
+RUNTIMES
 
 ## 3 Tools
 
