@@ -191,3 +191,62 @@ calibration logic, which is not built yet.
        cal_reset_n follows en. The d_cosim bridge thresholds at 0.3 and 0.7 of
        vbat come with the logic.
      - The ports exist now; the bridge comes with milestone three.
+
+4 Review runs
+=============
+
+Each run below is part of the CI sign-off run of 2026-12-20 on the
+schematic, with both trim codes at 16. The README holds the full figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Findings
+     - Run
+     - What it printed
+   * - R1, R2
+     - harvest and loadstep, every corner
+     - lx_sw_max_v, lx_sw_min_v, above_vbat_ns and ring_mv. At tt: 1.86 V,
+       -0.16 V, 127 ns a packet above vbat (the battery drains themselves)
+       and 0.07 mV in harvest. At ss_cold lx_sw reached 2.16 to 2.52 V and
+       -0.21 to -0.53 V at the reset code; harvest at ff_hot gave no figure;
+       three load-step runs passed their time-out. All in the pending list.
+   * - R3
+     - zcs_trim, every corner
+     - The sample latch read 1 with +0.2 mA and 0 with -0.2 mA left at
+       opening at tt, ss_cold and ff_hot. The planted fault that swaps the
+       latch's input pair turns sample_reads_early from 1 to 0.
+   * - R4
+     - enable, tt, ss_cold and ff_hot
+     - From a 0.525 V cell with the rail 5 mV below or above its set point:
+       shortest idle 364 to 417 ns; overlap 0.27 to 0.62 pC except 18.0 pC at
+       ff_hot from the lower edge (pending).
+   * - R6
+     - harvest windows; tests/test_windows.py
+     - The rail share from the rail balance (57.0 % at tt) and the weighted
+       figures; the tests cover a known answer, unequal windows in both
+       orders and missing or garbled windows. The run times and the CI wall
+       time are in the README.
+   * - R7
+     - zcs_trim, every corner
+     - i_open_battery_ma after the battery search: 0.40 mA at tt, 0.42 mA at
+       ss_cold, 0.40 mA at ff_hot.
+   * - R8
+     - harvest, every corner
+     - Charge per packet from vbat in the rail window, 3.2 pC at tt and 3.0
+       to 3.4 pC at ss_cold, and from vctl, 22.3 pC at tt.
+   * - R11, S4
+     - harvest, tt
+     - bias_power_uw 1.83 uW: vctl power, the zero-current comparator's legs
+       and stages from lx_sw, rail and vbat, and the idle battery draw.
+   * - S1
+     - zcs_trim, every corner
+     - lx_sw over the battery search: 2.42 V at tt, 2.10 V at ss_cold, 2.15 V
+       at ff_hot (row battery_search_lx_max, pending).
+   * - S3
+     - enable, en falling 390 ns into a battery energize and 60 ns into its
+       drain
+     - One packet sampled after en falls, then none, at every corner. lx_sw
+       stayed within 1.953 V at tt; at ss_cold it reached 2.38 V, as in the
+       other runs there at the reset code.
