@@ -2,7 +2,7 @@
 
 semsol-boost is a light-harvesting boost converter IP on SKY130 for a wireless sensor chip. It draws 10 to 130 uW from a small photovoltaic cell held near its 0.45 V maximum power point, keeps a 1.0 V sensor rail up and sends the surplus to a 1.8 V battery node. Every packet energizes one off-chip 22 uH inductor for a fixed 400 ns, so the inductor reaches about 8 mA from 0.45 V, and the packet is then drained into the rail or the battery. The PV comparator requests packets while the cell is above its regulation point, so the packet frequency alone tracks the PV power, and every switch is sized for the one packet current. The technique is the fixed-energy packet converter of Damodaran Prabha and Rincón-Mora, "Light-Harvesting CMOS Power-Supply System for 0–10-mW Wireless Microsensors".
 
-This release is the first transistor cut: every analog block is hand-written SPICE on the kit's devices, the whole circuit works at the typical corner, and each binding row of the specification has a bench. The calibration logic, the real-number model, the drawn zero-current core and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
+This release is the first transistor cut: every analog block is hand-written SPICE on the kit's devices, the whole circuit works at the typical corner, and each row of the specification judged on transistors has a bench; the rows of the calibration, model, logic and flow benches stand in the pending list until those parts exist. The calibration logic, the real-number model, the drawn zero-current core and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
 
 ## 1 Block diagram
 
