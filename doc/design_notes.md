@@ -55,7 +55,7 @@ Each note records a design failure met while building the first transistor cut: 
 | 4.2 | The whole circuit stepped over logic edges, with 10 ns steps through a packet's end, and the zero-current comparator appeared to trip at 5.8 mA. | ngspice's default charge tolerance (1e-14 C) is larger than a logic node's charge, so truncation error never limits the step there. | The whole-circuit decks set a charge tolerance of 1e-16 C. |
 | 4.3 | With trtol 5 to 7, the Mgnd-seen latch of the sequencer flipped inside one 3 ns step as Mgnd opened, so no battery drain started and lx_sw sat on Mbat's junction at 2.5 V; with the default charge tolerance a whole packet start fell into one 16 ns step (harvest battery window at tt, debug runs). trtol 3 shortened the on-time by 8 % and fired a second packet at once. With trtol 2 and TMAX 200 ns, about one packet start in 16 still fell into a 14 ns step after the slow PV request: a rail drain began with no energize and pulled lx_sw to -0.54 V, or a sample fired inside an energize and opened Mbat with 7.6 mA, driving lx_sw to 2.56 V (220 us rail and battery windows at tt). | Truncation error is estimated from the steps before, so after long steps a node that jumps within one step passes the test, and a latch then settles in either of its states. | The whole-circuit decks run gear, chgtol 1e-16, trtol 2, reltol 2e-3 and TMAX 20 ns. TMAX 20 ns, TMAX 10 ns, trtol 1 and reltol 1e-3 each ran the 220 us rail window with no wrong packet and the same packet times within 0.1 us. A packet then takes about 2600 time points. Latches that hold their state on a weak keeper, as the rail comparator's do, would not depend on the step; the sequencer's, the zero-current core's and the sample latch's are still NAND pairs. |
 | 4.4 | A harvest run with the plan's 5 skipped and 40 measured packets in each window would take over an hour; with 3 and 8 a run took 23 to 29 minutes in the first sign-off run of eight runs at once, and one ss_cold seed ran past the 30-minute time-out there (20 to 27 minutes each in the CI run). The load step's runs at tt, ff_hot and the ss_cold seeds ran past their 30-minute time-out in the first run, and ff_hot and two seeds in the CI run (the ff_hot lower run alone took 41 packets). | About 2600 time points a packet at 15 to 25 ms a point with the settings of 4.3, and eight runs sharing the machine. | Each harvest window skips 3 packets and measures 8, the harvest time-out is 45 minutes, and the load step starts 0.2 mV inside each nominal threshold. The plan's 40 packets and the load-step rows stand in the pending list. |
-| 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers are switched at their top and float while idle. | The decks start those nodes at vss. |
+| 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers are switched at their top and float while idle. | The decks start those nodes at vss. This mends the benches, not the cell: a small switch that holds the divider at vss while idle would fix it in on_time, and is not built yet. |
 | 4.6 | The enable bench's run with en falling in a drain repeated the previous run. | A vector made after a transient belongs to that run's plot and is gone after the next one, so the fall time was empty. | The times are kept in string variables. |
 
 ## 5 Open failures
