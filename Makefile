@@ -7,7 +7,7 @@ CONFIG  := signoff/semsol_boost.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all test harvest bench signoff check cycle clean
+.PHONY: all test harvest bench signoff check cycle cost clean
 
 all: test
 
@@ -33,6 +33,11 @@ check: test signoff
 # whole rail cycle at one corner, recorded in the datasheet
 cycle:
 	signoff sim benches/cycle.toml cycle --corner $(CORNER) --samples 0
+
+# time points, iterations and transistors a packet, rail window at tt
+cost:
+	signoff sim benches/cost.toml cost --corner tt --samples 0
+	$(PYTHON) benches/cost.py build/signoff/cost.sim.cost/spec/cost/tt
 
 clean:
 	rm -rf build

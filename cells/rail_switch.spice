@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------
 * rail_switch.spice  Back-to-back rail PMOS pair with driver
 * ------------------------------------------------------------------------------
+.include gates.spice
+
 * The pull-up of the pair's gate is an lvt PMOS from rail with its well on
 * vbat, because the same gate node is parked at vbat in battery mode. The
 * pair then has no path from lx_sw into the rail while lx_sw sits at vbat.
@@ -20,24 +22,24 @@ xmr2    rail   gate_pair  mid  mid  sky130_fd_pr__pfet_01v8_lvt w=3000 l=0.35 nf
 * Gate control, vbat logic
 * ------------------------------------------------------------------------------
 * on_n low while the pair conducts
-xion    pair_on   on_n     vbat vss  rs_inv  wp=1   wn=0.5
+xion    pair_on   on_n     vbat vss  gate_inv wp=1 wn=0.5
 
 * pull-up request, low when the gate must go to rail
-xnor    pair_on   bat_mode up_a vbat vss rs_nor2 wp=2 wn=0.5
-xup1    up_a      up_b     vbat vss  rs_inv  wp=2   wn=1
-xup2    up_b      up_c     vbat vss  rs_inv  wp=6   wn=3
-xup3    up_c      up_gate  vbat vss  rs_inv  wp=24  wn=12
+xnor    pair_on   bat_mode up_a vbat vss gate_nor2 wp=2 wn=0.5
+xup1    up_a      up_b     vbat vss  gate_inv wp=2 wn=1
+xup2    up_b      up_c     vbat vss  gate_inv wp=6 wn=3
+xup3    up_c      up_gate  vbat vss  gate_inv wp=24 wn=12
 
 * The pull-down starts while the last pull-up stage is still releasing,
 * because lx_sw rises at about 2 V/ns and lifts the floating gate through
 * Cgd, which moves the pair's clamp on lx_sw above 1.95 V.
-xdn0    pair_on   up_b     dn_a vbat vss rs_nand2 wp=2 wn=2
-xdn1    dn_a      dn_gate  vbat vss  rs_inv  wp=16  wn=8
+xdn0    pair_on   up_b     dn_a vbat vss gate_nand2 wp=2 wn=2
+xdn1    dn_a      dn_gate  vbat vss  gate_inv wp=16 wn=8
 
 * vbat park in battery mode
-xpk0    bat_mode  on_n     park_a vbat vss rs_nand2 wp=1 wn=1
-xpk1    park_a    park_b   vbat vss  rs_inv  wp=2   wn=1
-xpk2    park_b    park_gate vbat vss rs_inv  wp=6   wn=3
+xpk0    bat_mode  on_n     park_a vbat vss gate_nand2 wp=1 wn=1
+xpk1    park_a    park_b   vbat vss  gate_inv wp=2 wn=1
+xpk2    park_b    park_gate vbat vss gate_inv wp=6 wn=3
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -75,7 +77,7 @@ xpsa    shift_a  shift_b    vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
 +       ad=0.145 as=0.145  pd=1.58   ps=1.58
 xpsb    shift_b  shift_a    vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
 +       ad=0.145 as=0.145  pd=1.58   ps=1.58
-xoff    shift_b  pair_off   vbat vss  rs_inv  wp=2   wn=1
+xoff    shift_b  pair_off   vbat vss  gate_inv wp=2 wn=1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -89,35 +91,3 @@ cw_bat_mode  bat_mode  vss 10f
 cw_pair_off  pair_off  vss 10f
 
 .ends rail_switch
-
-* ------------------------------------------------------------------------------
-* Logic gates
-* ------------------------------------------------------------------------------
-.subckt rs_inv a y vdd vss wp=1 wn=0.5
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+  pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+  pd={2*wn+0.58} ps={2*wn+0.58}
-.ends rs_inv
-
-.subckt rs_nand2 a b y vdd vss wp=1 wn=1
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+   pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+   pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+   pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+   pd={2*wn+0.58} ps={2*wn+0.58}
-.ends rs_nand2
-
-.subckt rs_nor2 a b y vdd vss wp=2 wn=0.5
-xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+   pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+   pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+   pd={2*wn+0.58} ps={2*wn+0.58}
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+   pd={2*wn+0.58} ps={2*wn+0.58}
-.ends rs_nor2

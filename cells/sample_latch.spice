@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------
 * sample_latch.spice  Delayed StrongARM sample of lx_sw after a drain
 * ------------------------------------------------------------------------------
+.include gates.spice
+
 * cal_sample is set straight from the StrongARM output, while cal_clk goes
 * through five more gates, so cal_clk never rises ahead of a valid sample.
 
@@ -10,18 +12,18 @@
 * ------------------------------------------------------------------------------
 * Sample delay, about 4 ns of RC
 * ------------------------------------------------------------------------------
-xi_delay   trigger    delay_a    vbat vss  sl_inv wp=1 wn=1
+xi_delay   trigger    delay_a    vbat vss  gate_inv wp=1 wn=1
 xr_delay   delay_a    delay_b    vss  sky130_fd_pr__res_high_po w=0.35 l=40
 xm_delay   vss        delay_b    vss  vss  sky130_fd_pr__nfet_01v8
 +          w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi_clk1    delay_b    clk_a      vbat vss  sl_inv wp=1 wn=0.5
-xi_clk2    clk_a      clk_n      vbat vss  sl_inv wp=1 wn=0.5
-xi_clk3    clk_n      clk        vbat vss  sl_inv wp=4 wn=2
+xi_clk1    delay_b    clk_a      vbat vss  gate_inv wp=1 wn=0.5
+xi_clk2    clk_a      clk_n      vbat vss  gate_inv wp=1 wn=0.5
+xi_clk3    clk_n      clk        vbat vss  gate_inv wp=4 wn=2
 
 * ------------------------------------------------------------------------------
 * Reference select, rail or vbat
 * ------------------------------------------------------------------------------
-xi_mode    bat_mode   mode_n     vbat vss  sl_inv wp=1 wn=0.5
+xi_mode    bat_mode   mode_n     vbat vss  gate_inv wp=1 wn=0.5
 xn_ref_r   rail       mode_n     reference  vss  sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_ref_r   rail       bat_mode   reference  vbat sky130_fd_pr__pfet_01v8
@@ -68,27 +70,27 @@ xp_pre_nn  node_n     clk        vbat       vbat sky130_fd_pr__pfet_01v8
 * Result latches, cleared while zen is low
 * ------------------------------------------------------------------------------
 * sample: out_n falls when lx_sw is above the reference
-xl_sample  out_n      sample_b   sample     vbat vss sl_nand2
-xl_sampleb sample     out_p      zen        sample_b vbat vss sl_nand3
-xo_sample1 sample     sample_n   vbat vss   sl_inv wp=1 wn=0.5
-xo_sample2 sample_n   cal_sample vbat vss   sl_inv wp=2 wn=1
+xl_sample  out_n      sample_b   sample     vbat vss gate_nand2
+xl_sampleb sample     out_p      zen        sample_b vbat vss gate_nand3
+xo_sample1 sample     sample_n   vbat vss   gate_inv wp=1 wn=0.5
+xo_sample2 sample_n   cal_sample vbat vss   gate_inv wp=2 wn=1
 
 * decision
-xd_any     out_p      out_n      decided_n  vbat vss sl_nand2
-xd_inv     decided_n  both_high  vbat vss   sl_inv wp=1 wn=0.5
-xl_clk     both_high  clk_b      clk_q      vbat vss sl_nand2
-xl_clkb    clk_q      zen        clk_b      vbat vss sl_nand2
-xo_clk1    clk_q      clk_q_1    vbat vss   sl_inv wp=1 wn=0.5
-xo_clk2    clk_q_1    clk_q_2    vbat vss   sl_inv wp=1 wn=0.5
-xo_clk3    clk_q_2    clk_q_n    vbat vss   sl_inv wp=1 wn=0.5
-xo_clk4    clk_q_n    cal_clk    vbat vss   sl_inv wp=2 wn=1
+xd_any     out_p      out_n      decided_n  vbat vss gate_nand2
+xd_inv     decided_n  both_high  vbat vss   gate_inv wp=1 wn=0.5
+xl_clk     both_high  clk_b      clk_q      vbat vss gate_nand2
+xl_clkb    clk_q      zen        clk_b      vbat vss gate_nand2
+xo_clk1    clk_q      clk_q_1    vbat vss   gate_inv wp=1 wn=0.5
+xo_clk2    clk_q_1    clk_q_2    vbat vss   gate_inv wp=1 wn=0.5
+xo_clk3    clk_q_2    clk_q_n    vbat vss   gate_inv wp=1 wn=0.5
+xo_clk4    clk_q_n    cal_clk    vbat vss   gate_inv wp=2 wn=1
 
 * battery drain record
-xb_set     trigger    bat_mode   battery_set vbat vss sl_nand2
-xl_bat     battery_set battery_b battery    vbat vss sl_nand2
-xl_batb    battery    zen        battery_b  vbat vss sl_nand2
-xo_bat1    battery    battery_n  vbat vss   sl_inv wp=1 wn=0.5
-xo_bat2    battery_n  cal_battery vbat vss  sl_inv wp=2 wn=1
+xb_set     trigger    bat_mode   battery_set vbat vss gate_nand2
+xl_bat     battery_set battery_b battery    vbat vss gate_nand2
+xl_batb    battery    zen        battery_b  vbat vss gate_nand2
+xo_bat1    battery    battery_n  vbat vss   gate_inv wp=1 wn=0.5
+xo_bat2    battery_n  cal_battery vbat vss  gate_inv wp=2 wn=1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -104,39 +106,3 @@ cw_cal_sample  cal_sample  vss 10f
 cw_cal_battery cal_battery vss 10f
 
 .ends sample_latch
-
-* ------------------------------------------------------------------------------
-* Logic gates
-* ------------------------------------------------------------------------------
-.subckt sl_inv a y vdd vss wp=1 wn=0.5
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+  pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+  pd={2*wn+0.58} ps={2*wn+0.58}
-.ends sl_inv
-
-.subckt sl_nand2 a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-.ends sl_nand2
-
-.subckt sl_nand3 a b c y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
-+   pd=2.08 ps=2.08
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
-+   pd=2.08 ps=2.08
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
-+   pd=2.08 ps=2.08
-.ends sl_nand3

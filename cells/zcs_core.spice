@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------
 * zcs_core.spice  Zero-current detection, rail switch and sample
 * ------------------------------------------------------------------------------
+.include gates.spice
+
 * A higher trim code opens the switch later. vctl is not used inside.
 
 .include rail_switch.spice
@@ -42,11 +44,11 @@ xn_bias_bot bias_mid ib_zcs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4
 * ------------------------------------------------------------------------------
 * Enables
 * ------------------------------------------------------------------------------
-xi_mode  bat_mode  mode_n   vbat vss zcs_inv
-xg_rail  zen       mode_n   rail_n   vbat vss zcs_nand2
-xi_rail  rail_n    en_rail  vbat vss zcs_inv
-xg_bat   zen       bat_mode bat_n    vbat vss zcs_nand2
-xi_bat   bat_n     en_bat   vbat vss zcs_inv
+xi_mode  bat_mode  mode_n   vbat vss gate_inv
+xg_rail  zen       mode_n   rail_n   vbat vss gate_nand2
+xi_rail  rail_n    en_rail  vbat vss gate_inv
+xg_bat   zen       bat_mode bat_n    vbat vss gate_nand2
+xi_bat   bat_n     en_bat   vbat vss gate_inv
 
 * ------------------------------------------------------------------------------
 * Stop latch
@@ -55,34 +57,34 @@ xi_bat   bat_n     en_bat   vbat vss zcs_inv
 * rail_go or bat_go is high is the zero crossing of this drain. stop is
 * cleared when the drain command falls rather than zen, because zen falls a
 * few gates earlier and would briefly close the switch again.
-xg_go    rail_go   bat_go   go_n     vbat vss zcs_nor2
-xi_go    go_n      go       vbat vss zcs_inv
-xg_stop  trip      go       stop_set_n vbat vss zcs_nand2
-xl_stop  stop_set_n stop_b  stop_q   vbat vss zcs_nand2
-xl_stopb stop_q    go       stop_b   vbat vss zcs_nand2
-xo_stop  stop_b    stop     vbat vss zcs_inv wp=2 wn=1
+xg_go    rail_go   bat_go   go_n     vbat vss gate_nor2
+xi_go    go_n      go       vbat vss gate_inv
+xg_stop  trip      go       stop_set_n vbat vss gate_nand2
+xl_stop  stop_set_n stop_b  stop_q   vbat vss gate_nand2
+xl_stopb stop_q    go       stop_b   vbat vss gate_nand2
+xo_stop  stop_b    stop     vbat vss gate_inv wp=2 wn=1
 
 * ------------------------------------------------------------------------------
 * Switch commands
 * ------------------------------------------------------------------------------
-xg_pair  rail_go   stop_b   pair_on_n vbat vss zcs_nand2 wp=1 wn=1
-xi_pair  pair_on_n pair_on  vbat vss zcs_inv wp=4 wn=2
-xg_batsw bat_go    stop_b   bat_on_n  vbat vss zcs_nand2 wp=1 wn=1
-xi_batsw bat_on_n  bat_on   vbat vss zcs_inv wp=4 wn=2
+xg_pair  rail_go   stop_b   pair_on_n vbat vss gate_nand2 wp=1 wn=1
+xi_pair  pair_on_n pair_on  vbat vss gate_inv wp=4 wn=2
+xg_batsw bat_go    stop_b   bat_on_n  vbat vss gate_nand2 wp=1 wn=1
+xi_batsw bat_on_n  bat_on   vbat vss gate_inv wp=4 wn=2
 
 * ------------------------------------------------------------------------------
 * Sample trigger
 * ------------------------------------------------------------------------------
 * A drain has run once either switch was commanded on. The trigger fires
 * when the switch of this packet is commanded off and its gate reads off.
-xl_ran   pair_on_n bat_on_n ran_b  ran      vbat vss zcs_nand3
-xl_ranb  ran       zen     ran_b    vbat vss zcs_nand2
+xl_ran   pair_on_n bat_on_n ran_b  ran      vbat vss gate_nand3
+xl_ranb  ran       zen     ran_b    vbat vss gate_nand2
 
-xg_roff  pair_off  pair_on_n mode_n  rail_open_n vbat vss zcs_nand3
-xg_boff  bat_off   bat_on_n  bat_mode bat_open_n vbat vss zcs_nand3
-xg_open  rail_open_n bat_open_n opened vbat vss zcs_nand2
-xg_trig  ran       opened    trigger_n vbat vss zcs_nand2
-xi_trig  trigger_n trigger   vbat vss zcs_inv
+xg_roff  pair_off  pair_on_n mode_n  rail_open_n vbat vss gate_nand3
+xg_boff  bat_off   bat_on_n  bat_mode bat_open_n vbat vss gate_nand3
+xg_open  rail_open_n bat_open_n opened vbat vss gate_nand2
+xg_trig  ran       opened    trigger_n vbat vss gate_nand2
+xi_trig  trigger_n trigger   vbat vss gate_inv
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -115,50 +117,3 @@ cw_cal_sample  cal_sample  vss 10f
 cw_cal_battery cal_battery vss 10f
 
 .ends zcs_core
-
-* ------------------------------------------------------------------------------
-* Logic gates
-* ------------------------------------------------------------------------------
-.subckt zcs_inv a y vdd vss wp=1 wn=0.5
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+  pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+  pd={2*wn+0.58} ps={2*wn+0.58}
-.ends zcs_inv
-
-.subckt zcs_nand2 a b y vdd vss wp=0.5 wn=0.5
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+   pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+   pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+   pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+   pd={2*wn+0.58} ps={2*wn+0.58}
-.ends zcs_nand2
-
-.subckt zcs_nand3 a b c y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
-+   pd=2.08 ps=2.08
-xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
-+   pd=2.08 ps=2.08
-xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218
-+   pd=2.08 ps=2.08
-.ends zcs_nand3
-
-.subckt zcs_nor2 a b y vdd vss
-xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
-+   pd=2.58 ps=2.58
-xpb y b p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
-+   pd=2.58 ps=2.58
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-.ends zcs_nor2

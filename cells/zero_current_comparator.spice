@@ -1,6 +1,8 @@
 * ------------------------------------------------------------------------------
 * zero_current_comparator.spice  Common-gate comparator across the drain switch
 * ------------------------------------------------------------------------------
+.include gates.spice
+
 * Each leg is a source-driven PMOS pair, one side on lx_sw and one on the
 * output being drained into, each behind its own kit resistor. The trim DAC
 * sinks its code current on the output side (tap_rail, tap_bat) and a fixed
@@ -154,10 +156,10 @@ xp_stage3_off stage3  en         vbat       vbat sky130_fd_pr__pfet_01v8
 * ------------------------------------------------------------------------------
 * stage3 moves slowly near the threshold, so a Schmitt trigger gives the
 * stop latch one clean edge.
-xi_en      en         en_n       vbat vss  zc_inv wp=1 wn=0.5
-xs_trip    stage3     trip_b     vbat vss  zc_schmitt
-xi_trip1   trip_b     trip_n     vbat vss  zc_inv wp=1 wn=0.5
-xi_trip2   trip_n     trip       vbat vss  zc_inv wp=2 wn=1
+xi_en      en         en_n       vbat vss  gate_inv wp=1 wn=0.5
+xs_trip    stage3     trip_b     vbat vss  gate_schmitt
+xi_trip1   trip_b     trip_n     vbat vss  gate_inv wp=1 wn=0.5
+xi_trip2   trip_n     trip       vbat vss  gate_inv wp=2 wn=1
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -176,31 +178,3 @@ cw_tap_bat   tap_bat   vss 10f
 cw_trip      trip      vss 5f
 
 .ends zero_current_comparator
-
-* ------------------------------------------------------------------------------
-* Inverter
-* ------------------------------------------------------------------------------
-.subckt zc_inv a y vdd vss wp=1 wn=0.5
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
-+  pd={2*wp+0.58} ps={2*wp+0.58}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
-+  pd={2*wn+0.58} ps={2*wn+0.58}
-.ends zc_inv
-
-* ------------------------------------------------------------------------------
-* Schmitt trigger, inverting
-* ------------------------------------------------------------------------------
-.subckt zc_schmitt a y vdd vss
-xp1 p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
-+   pd=2.58 ps=2.58
-xp2 y  a p1  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
-+   pd=2.58 ps=2.58
-xp3 p1 y vss vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xn2 y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-xn3 n1 y vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
-+   pd=1.58 ps=1.58
-.ends zc_schmitt
