@@ -37,7 +37,6 @@ cycle:
 # time points, iterations and transistors a packet, rail window at tt
 cost:
 	signoff sim benches/cost.toml cost --corner tt --samples 0
-	$(PYTHON) benches/cost.py build/signoff/cost.sim.cost/spec/cost/tt
 
 clean:
 	rm -rf build

@@ -7,16 +7,15 @@ semsol-boost packet cost bench
 
 .param iph=164.5u pload=35u prail=-0.025 steer=0 en_delay=10n en_fall=1 code_rail=16 code_bat=16
 .csparam vbatc={vbat}
+.csparam vddc={vdd}
 
-* precharge: rail below the band, PV at its trip, latches idle
+* precharge: rail below the band, PV at its trip
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
-.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
-.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
 
 .control
 let half = vbatc/2
 let npackets = 4
-save v(cal_clk)
+save v(cal_clk) v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
 * packet 1 carries the start; the counters are read at its sample and at
 * the sample of the last packet
@@ -38,5 +37,13 @@ echo "cost_mark last"
 rusage traniter tranpoints accept rejected
 let f_packets = npackets - 1
 echo "cost_packets = $&f_packets"
+
+* packet log for the wrong-packet count
+set wr_singlescale
+set wr_vecnames
+let energize = v(xdut.gnd_on)/vddc
+let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+let sample = v(cal_clk)/vbatc
+wrdata packets_rail.txt energize drain sample
 .endc
 .end

@@ -92,7 +92,6 @@ ccsmp cal_sample  0 20f
 ccbat cal_battery 0 20f
 ccrst cal_reset_n 0 20f
 
-* The one-shots' threshold dividers float while idle; started at vss, since
+* The one-shot's threshold divider floats while idle; started at vss, since
 * floating xhigh_po nodes otherwise give a false operating point.
 .ic v(xdut.xton.divider)=0 v(xdut.xton.level)=0 v(xdut.xton.foot)=0
-.ic v(xdut.xblank.divider)=0 v(xdut.xblank.level)=0 v(xdut.xblank.foot)=0

@@ -51,3 +51,21 @@ xn1 n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 xn2 y  a n1  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn3 n1 y vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends gate_schmitt
+
+* ==============================================================================
+* Storage node of a latch
+* ==============================================================================
+* The node is held by about 100 fF and a keeper of well under a microamp, so
+* no time step of up to 100 ns lets the keeper carry it across the inverter's
+* trip: the state before a step is the only solution of the step unless a
+* set or reset device drives the node. Set and reset devices sit outside, on
+* q, and are never on together.
+.subckt gate_keep q qb vdd vss
+xpo qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xno qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* keeper, 0.42 um by 20 um
+xpk q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnk q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 100 fF
+xc  q  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.ends gate_keep

@@ -2,7 +2,7 @@
 * rail_comparator.spice  Hysteretic rail comparator, sampled per packet
 * ------------------------------------------------------------------------------
 
-.subckt rail_comparator rail vref vctl vss clk bat rdy
+.subckt rail_comparator rail vref vctl vss en clk bat rdy
 
 * ------------------------------------------------------------------------------
 * Rail divider, 24 Mohm
@@ -115,6 +115,10 @@ xn_sin    sin_n    sample   vss     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
 +         ad=0.487 as=0.487 pd=3.94 ps=3.94
 xc_held   held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
+* rail steering while en is low, so the latch has one operating point
+xp_clear  held_n   en       vctl    vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++         ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 xp_held   held     held_n   vctl    vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 +         ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn_held   held     held_n   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -139,6 +143,7 @@ xn_bat    bat      held_n   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 cw_rail   rail  vss 20f
 cw_vref   vref  vss 10f
+cw_en     en    vss 5f
 cw_clk    clk   vss 5f
 cw_bat    bat   vss 5f
 cw_rdy    rdy   vss 5f

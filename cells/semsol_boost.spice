@@ -17,14 +17,13 @@
 * bias and control
 xbias  ibias vctl vss ib_pvc ib_rc ib_ota ib_otb ib_zcs bias_mirror
 xpvc   pv vmpp vctl vss ib_pvc req pv_comparator
-xrc    rail vref vctl vss rc_clk bat rdy rail_comparator
-xton   gnd_on ton_done vctl vss ib_ota on_time
-xblank blank_start blank_done vctl vss ib_otb on_time
+xrc    rail vref vctl vss en rc_clk bat rdy rail_comparator
+xton   ton_start ton_done vctl vss ib_ota on_time
 
-* sequencer
-xseq   vctl vbat vss en req bat rdy ton_done blank_done
+* sequencer, with the blank delay on ib_otb
+xseq   vctl vbat vss en req bat rdy ton_done ib_otb
 +      gnd_off bat_off damp_off pair_off cal_clk
-+      rc_clk gnd_on blank_start damp_on pv_on
++      rc_clk ton_start gnd_on damp_on pv_on
 +      zen bat_mode rail_go bat_go cal_reset_n sequencer
 
 * power switches

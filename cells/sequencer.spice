@@ -1,15 +1,12 @@
 * ------------------------------------------------------------------------------
-* sequencer.spice  Packet, blank and drain-handshake latches
+* sequencer.spice  Packet, blank and drain-start latches
 * ------------------------------------------------------------------------------
 .include gates.spice
 
 * ==============================================================================
-* Gates
+* Local gates
 * ==============================================================================
 * Junctions are one finger each side: a = 0.29 um x w, p = 2 (w + 0.29) um.
-
-
-
 
 .subckt seq_nand4 a b c d y vdd vss wn=0.84 wp=0.84
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -41,80 +38,113 @@ xnb n2 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn}
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends seq_aoi21
 
-* set-reset latch, active-low set and reset, never low together
-.subckt seq_latch set_n reset_n q qb vdd vss
-xa set_n qb q vdd vss gate_nand2 wp=0.84 wn=0.64
-xb reset_n q qb vdd vss gate_nand2 wp=0.84 wn=0.64
-.ends seq_latch
-
 * ==============================================================================
 * Sequencer
 * ==============================================================================
 
-.subckt sequencer vctl vbat vss en req bat rdy ton_done blank_done
+.subckt sequencer vctl vbat vss en req bat rdy ton_done ib_blank
 + gnd_off bat_off damp_off pair_off cal_clk
-+ rc_clk gnd_on blank_start damp_on pv_on
++ rc_clk ton_start gnd_on damp_on pv_on
 + zen bat_mode rail_go bat_go cal_reset_n
 
-* packet request, blocked by blank and by a pending sample
-xenb  en en_n vctl vss gate_inv wp=0.84 wn=0.42
-xcalb cal_clk cal_n vctl vss gate_inv wp=0.84 wn=0.42
+* ------------------------------------------------------------------------------
+* Packet latch, rc_clk
+* ------------------------------------------------------------------------------
+* Set by an enabled request once the blank is over and no sample is pending.
+* Cleared by the sample, or by en low while Mgnd has not been on in this
+* packet, so en and power-up clear a packet that never energized and a packet
+* that did runs to its sample.
+xenb  en      en_n    vctl vss gate_inv wp=0.84 wn=0.42
+xcalb cal_clk cal_n   vctl vss gate_inv wp=0.84 wn=0.42
 xset  en req blank_n cal_n set_n vctl vss seq_nand4
 
-* packet reset: the sample, or en low before the packet is armed
-xrst  en_n arm_n cal_clk reset_n vctl vss seq_aoi21
+xps   rc_clk  set_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+* reset twice the set, since both follow cal_clk for one gate
+xpr1  rc_clk  cal_clk vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpr2  rc_clk  en_n    pr_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpr3  pr_mid  seen_n  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xpk   rc_clk  damp_on vctl vss gate_keep
 
-* packet latch; rc_clk is the packet, damp_on its complement
-xpkt  set_n reset_n rc_clk damp_on vctl vss seq_latch
-
+* ------------------------------------------------------------------------------
+* Arm, on-time start and energize
+* ------------------------------------------------------------------------------
 * armed once the rail comparator has decided
-xarm1 rc_clk rdy arm_n vctl vss gate_nand2 wp=0.84 wn=0.64
-xarm2 arm_n arm vctl vss gate_inv wp=0.84 wn=0.42
+xarm  rc_clk rdy arm_n vctl vss gate_nand2 wp=0.84 wn=0.64
 
-* energize after damp, battery and rail switches are sensed off
-xhs1  damp_off bat_off pair_off off_n vctl vss gate_nand3 wp=0.84 wn=0.84
-xhs2  off_n arm_n energize_done gnd_on vctl vss seq_nor3
-
-* energize done, held to the end of the packet
-xtdn  ton_done ton_done_n vctl vss gate_inv wp=0.84 wn=0.42
-xdn   ton_done_n rc_clk energize_done energize_done_n vctl vss seq_latch
-
-* blank after every sample
-xbdn  blank_done blank_done_n vctl vss gate_inv wp=0.84 wn=0.42
-xblk  cal_n blank_done_n blank_start blank_n vctl vss seq_latch
+* The one-shot runs from the first moment every other switch is sensed off
+* and is held through the drain by the Mgnd-seen latch, so ton_done stays
+* high to the end of the packet and Mgnd closes exactly once.
+xoff  damp_off bat_off pair_off off_n vctl vss gate_nand3 wp=0.84 wn=0.84
+xrun  off_n seen_n arm_n ton_start vctl vss seq_aoi21
+xgnd  off_n arm_n ton_done gnd_on vctl vss seq_nor3
 
 * PV switch while enabled or busy
 xpv   en_n damp_on pv_on vctl vss gate_nand2 wp=0.84 wn=0.64
 
 * ------------------------------------------------------------------------------
+* Blank latch and its delay
+* ------------------------------------------------------------------------------
+* Set by the sample, cleared once the blank ramp has run down. The clear waits
+* for cal_clk to fall, so set and clear never act together.
+xbs   blank   cal_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xbr1  blank   blank_done br_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xbr2  br_mid  cal_n   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xbk   blank   blank_n vctl vss gate_keep
+
+* 60 nA from ib_blank runs the ramp down by half of vctl in about 500 ns;
+* at least 330 ns with the corners of the capacitor, the bias and the trip.
+xnbd  ib_blank ib_blank vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2
++     ad=0.58  as=0.58  pd=4.58 ps=4.58
+xnbm  ramp_tail ib_blank vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2
++     ad=0.58  as=0.58  pd=4.58 ps=4.58
+xnbs  ramp    blank   ramp_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++     ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpbp  ramp    blank   vctl  vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++     ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 60 fF
+xcbr  ramp    vss     sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
+* long devices, which keep the through current small on the slow ramp
+xpbd  blank_done ramp vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=2
++     ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnbd2 blank_done ramp vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++     ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * vbat domain
 * ------------------------------------------------------------------------------
+* arm, steering and enable cross ahead of the dead time
+xlsa  arm_n   arm_nv   zen      vctl vbat vss level_shifter
+xlsb  bat     bat_mode bat_vn   vctl vbat vss level_shifter
+xlse  en      cal_reset_n en_vn vctl vbat vss level_shifter
 
-* shifters outside the dead time: arm, steering and enable cross early
-xlsa  arm arm_v arm_vn vctl vbat vss level_shifter
-xlsb  bat bat_v bat_vn vctl vbat vss level_shifter
-xlse  en en_v en_vn vctl vbat vss level_shifter
+* Mgnd seen on in this packet: set while armed with Mgnd's gate sensed on,
+* cleared while not armed, so set and clear exclude each other
+xss1  seen    gnd_off  ss_mid   vbat sky130_fd_pr__pfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xss2  ss_mid  arm_nv   vbat     vbat sky130_fd_pr__pfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xsr   seen    arm_nv   vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xsk   seen    seen_n   vbat vss gate_keep
 
-xzen  arm_vn zen vbat vss gate_inv wp=1.68 wn=0.84
-xbm   bat_vn bat_mode vbat vss gate_inv wp=1.68 wn=0.84
-xcrn  en_vn cal_reset_n vbat vss gate_inv wp=0.84 wn=0.42
-
-* Mgnd seen on in this packet; without it gnd_off alone would start a drain at arm
-xgw1  gnd_off gnd_off_n vbat vss gate_inv wp=0.84 wn=0.42
-xgw2  gnd_off_n arm_v seen_n vbat vss gate_nand2 wp=0.84 wn=0.64
-xgw   seen_n arm_v was_on was_on_n vbat vss seq_latch
-
-* drain start on Mgnd sensed off; gnd_off drives the device next to the output
-xdr1  was_on bat_vn gnd_off rail_go_n vbat vss gate_nand3 wp=1.26 wn=1.26
+* drain start on Mgnd sensed off; two gates from gnd_off
+xdr1  seen bat_vn   gnd_off rail_go_n vbat vss gate_nand3 wp=1.26 wn=1.26
 xdr2  rail_go_n rail_go vbat vss gate_inv wp=2.52 wn=1.26
-xdr3  was_on bat_v gnd_off bat_go_n vbat vss gate_nand3 wp=1.26 wn=1.26
-xdr4  bat_go_n bat_go vbat vss gate_inv wp=2.52 wn=1.26
+xdr3  seen bat_mode gnd_off bat_go_n  vbat vss gate_nand3 wp=1.26 wn=1.26
+xdr4  bat_go_n  bat_go  vbat vss gate_inv wp=2.52 wn=1.26
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 cw_rc_clk      rc_clk      vss 5f
-cw_blank_start blank_start vss 5f
+cw_ton_start   ton_start   vss 5f
 cw_gnd_on      gnd_on      vss 10f
 cw_damp_on     damp_on     vss 10f
 cw_pv_on       pv_on       vss 10f
@@ -123,4 +153,6 @@ cw_bat_mode    bat_mode    vss 10f
 cw_rail_go     rail_go     vss 10f
 cw_bat_go      bat_go      vss 10f
 cw_cal_reset_n cal_reset_n vss 10f
+cw_seen_n      seen_n      vss 10f
+cw_ib_blank    ib_blank    vss 10f
 .ends sequencer

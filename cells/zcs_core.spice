@@ -42,27 +42,28 @@ xn_bias_bot bias_mid ib_zcs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4
 +           ad=0.29 as=0.435 pd=3.16 ps=4.74
 
 * ------------------------------------------------------------------------------
-* Enables
+* Leg enables
 * ------------------------------------------------------------------------------
+xi_zen   zen       zen_n    vbat vss gate_inv
 xi_mode  bat_mode  mode_n   vbat vss gate_inv
-xg_rail  zen       mode_n   rail_n   vbat vss gate_nand2
-xi_rail  rail_n    en_rail  vbat vss gate_inv
-xg_bat   zen       bat_mode bat_n    vbat vss gate_nand2
-xi_bat   bat_n     en_bat   vbat vss gate_inv
+xg_rail  zen_n     bat_mode en_rail  vbat vss gate_nor2
+xg_bat   zen_n     mode_n   en_bat   vbat vss gate_nor2
 
 * ------------------------------------------------------------------------------
 * Stop latch
 * ------------------------------------------------------------------------------
 * The comparator holds trip low until its drain starts, so a trip while
-* rail_go or bat_go is high is the zero crossing of this drain. stop is
-* cleared when the drain command falls rather than zen, because zen falls a
-* few gates earlier and would briefly close the switch again.
+* rail_go or bat_go is high is the zero crossing of this drain. stop is set
+* only while a drain command is high and cleared only while both are low.
 xg_go    rail_go   bat_go   go_n     vbat vss gate_nor2
 xi_go    go_n      go       vbat vss gate_inv
-xg_stop  trip      go       stop_set_n vbat vss gate_nand2
-xl_stop  stop_set_n stop_b  stop_q   vbat vss gate_nand2
-xl_stopb stop_q    go       stop_b   vbat vss gate_nand2
-xo_stop  stop_b    stop     vbat vss gate_inv wp=2 wn=1
+xg_set   trip      go       stop_set_n vbat vss gate_nand2
+* about 0.3 ns into the storage node, which sits in the opening path
+xp_stop  stop      stop_set_n vbat   vbat sky130_fd_pr__pfet_01v8 w=2 l=0.15
++        ad=0.58  as=0.58  pd=4.58 ps=4.58
+xn_stop  stop      go_n     vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
++        ad=0.58  as=0.58  pd=4.58 ps=4.58
+xk_stop  stop      stop_b   vbat vss gate_keep
 
 * ------------------------------------------------------------------------------
 * Switch commands
@@ -75,16 +76,10 @@ xi_batsw bat_on_n  bat_on   vbat vss gate_inv wp=4 wn=2
 * ------------------------------------------------------------------------------
 * Sample trigger
 * ------------------------------------------------------------------------------
-* A drain has run once either switch was commanded on. The trigger fires
-* when the switch of this packet is commanded off and its gate reads off.
-xl_ran   pair_on_n bat_on_n ran_b  ran      vbat vss gate_nand3
-xl_ranb  ran       zen     ran_b    vbat vss gate_nand2
-
-xg_roff  pair_off  pair_on_n mode_n  rail_open_n vbat vss gate_nand3
-xg_boff  bat_off   bat_on_n  bat_mode bat_open_n vbat vss gate_nand3
-xg_open  rail_open_n bat_open_n opened vbat vss gate_nand2
-xg_trig  ran       opened    trigger_n vbat vss gate_nand2
-xi_trig  trigger_n trigger   vbat vss gate_inv
+* Both switches are commanded off once stop is set, so the trigger fires
+* when stop is set and both gates read off.
+xg_trig  stop      pair_off bat_off  trigger_n vbat vss gate_nand3
+xi_trig  trigger_n trigger  vbat vss gate_inv
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
