@@ -5,7 +5,7 @@ semsol-boost packet cost bench
 .include ../cells/semsol_boost.spice
 .include fixture.spice
 
-.param iph=164.5u pload=35u prail=-0.025 steer=0 en_delay=10n en_fall=1 code_rail=16 code_bat=16
+.param iph=164.5u pload=35u prail=-0.025 en_delay=10n en_fall=1 code_rail=16 code_bat=16
 .csparam vbatc={vbat}
 .csparam vddc={vdd}
 

@@ -5,17 +5,15 @@ semsol-boost whole-cycle harvest bench
 .include ../cells/semsol_boost.spice
 .include fixture.spice
 
-.param iph=164.5u pload=35u prail=0.0045 steer=0 en_delay=10n en_fall=1
+.param iph=164.5u pload=35u prail=0.0045 en_delay=10n en_fall=1
 .param code_rail=16 code_bat=16
 .csparam vbatc={vbat}
 .csparam vddc={vdd}
 .csparam halfc={vdd/2}
 .csparam ploadc={pload}
 
-* rail just under the upper threshold, rail steering held
+* rail just under the upper threshold, rail steering from en
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
-.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
-.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
 
 .control
 save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(cal_clk) v(xdut.bat)

@@ -5,17 +5,23 @@ semsol-boost enable bench
 .include ../cells/semsol_boost.spice
 .include fixture.spice
 
-.param iph=164.5u pload=35u prail=-0.005 steer=0 en_delay=1u en_fall=1
+.param iph=164.5u pload=35u prail=-0.005 en_delay=1u en_fall=1
 .param code_rail=16 code_bat=16
 .csparam vbatc={vbat}
 .csparam vddc={vdd}
 
-* PV at its open-circuit voltage, rail at a band edge with the steering held
+* PV at its open-circuit voltage, rail at or just outside a band edge
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.525 v(pv)=0.525
-.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
-.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
+
+* The stuck start has en high at the operating point, where a packet that
+* was set and timed out before Mgnd ever closed is a true operating point.
+* The nodeset only steers the solver there; with en low at the operating
+* point, as in every other run, it has no effect.
+.nodeset v(xdut.rc_clk)={vdd} v(xdut.xseq.seen)=0 v(xdut.xrc.held_n)={vdd}
 
 .control
+set wr_singlescale
+set wr_vecnames
 let half = vbatc/2
 let halfc = vddc/2
 
@@ -27,15 +33,18 @@ let index = 0
 foreach run $runs
   if index = 0
     alterparam prail=-0.005
-    alterparam steer=0
   else
-    alterparam prail=0.005
-    alterparam steer=1
+    alterparam prail=0.006
   end
   alterparam en_fall=1
   reset
   save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
+  save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
   tran 1n 30u 0 20n
+  let energize = v(xdut.gnd_on)/vddc
+  let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+  let sample = v(cal_clk)/vbatc
+  wrdata packets_{$run}.txt energize drain sample
 
   * packets until the PV request first drops
   meas tran treg_$run when v(xdut.req)=$&halfc fall=1
@@ -83,6 +92,8 @@ foreach run $runs
   echo "run_overlap_pc__$run = $&f_overlap"
   echo "run_lx_sw_max_v__$run = $&f_lxmax"
   echo "run_lx_sw_min_v__$run = $&f_lxmin"
+  let f_stress = vbatc - f_lxmin
+  echo "vbat_less_lx_sw_min_v = $&f_stress"
   let index = index + 1
 end
 
@@ -90,7 +101,6 @@ end
 * en falling 390 ns into a battery energize, and halfway through its drain
 * ==============================================================================
 alterparam prail=0.025
-alterparam steer=1
 alterparam en_fall=1
 reset
 save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
@@ -112,7 +122,12 @@ foreach run $runs
   end
   reset
   save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
+  save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
   tran 1n 12u 0 20n
+  let energize = v(xdut.gnd_on)/vddc
+  let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+  let sample = v(cal_clk)/vbatc
+  wrdata packets_fall_{$run}.txt energize drain sample
 
   meas tran tfall_$run when v(en)=$&halfc fall=1
   let sampled = v(cal_clk) gt half
@@ -130,7 +145,35 @@ foreach run $runs
   echo "run_packets_after_en__$run = $&f_after"
   echo "run_lx_sw_max_v__$run = $&f_lxmax"
   echo "run_lx_sw_min_v__$run = $&f_lxmin"
+  let f_stress = vbatc - f_lxmin
+  echo "vbat_less_lx_sw_min_v = $&f_stress"
   let index = index + 1
 end
+
+* ==============================================================================
+* Start from a packet stuck before Mgnd, en low for 0.5 us, then high
+* ==============================================================================
+alterparam prail=-0.005
+alterparam en_fall=1
+alterparam en_start=1
+alterparam en_low=0.5u
+reset
+save v(cal_clk) v(en) v(xdut.rc_clk) v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
+tran 1n 6u 0 20n
+let stuck_at_start = v(xdut.rc_clk)[0]/vddc
+meas tran trise_stuck when v(en)=$&halfc rise=1
+let sampled = v(cal_clk) gt half
+let last = length(sampled) - 1
+let prev = last - 1
+let rising = (sampled[1,$&last] - sampled[0,$&prev]) gt 0.5
+let trise = trise_stuck
+let after = time[1,$&last] ge trise
+let f_after = floor(mean(rising and after)*length(rising) + 0.5)
+echo "packet_set_at_start = $&stuck_at_start"
+echo "packets_after_stuck = $&f_after"
+let energize = v(xdut.gnd_on)/vddc
+let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+let sample = v(cal_clk)/vbatc
+wrdata packets_stuck.txt energize drain sample
 .endc
 .end

@@ -5,14 +5,13 @@
 * ==============================================================================
 * Simulator
 * ==============================================================================
-* Gear integration, a tight charge tolerance and trtol 2: with looser
-* tolerances ngspice takes steps of several nanoseconds across logic edges,
-* lands latches in the wrong state and misses one-shot pulses (the design
-* notes, section 4). reltol 2e-3 takes a quarter fewer points than 1e-3 and
-* moved the packet edges of a battery window at tt by under 6 ns. Each deck
-* sets TMAX 20 ns on its transient: with 200 ns a whole packet start fell
-* into one step about once in 16 packets.
-.option method=gear chgtol=1e-16 trtol=2 reltol=2e-3 klu
+* Gear integration with ngspice's own charge and truncation tolerances. Every
+* latch of the IP holds its state whatever the step, so the tight charge
+* tolerance and trtol 2 of the first cut, which held its NAND latches in
+* place at four times the cost a packet, are no longer needed. reltol 2e-3
+* sets the accuracy of v(pv), and so of the packet times. Each deck sets
+* TMAX 20 ns on its transient, which fixes the cost of the idle stretches.
+.option method=gear reltol=2e-3 klu
 
 * ==============================================================================
 * PV cell
@@ -57,7 +56,10 @@ vrefs vrs   0     {0.5*vdd}
 rref  vrs   vref  10k
 vmpps vms   0     0.45
 rmpp  vms   vmpp  10k
-vens  ens   0     pwl(0 0 {en_delay} 0 {en_delay+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0)
+* en starts at en_start, is low from en_low, rises at en_delay, falls at en_fall
+.param en_start=0 en_low=1n
+vens  ens   0     pwl(0 {en_start*vdd} {en_low} {en_start*vdd} {en_low+1n} 0 {en_delay} 0
++                     {en_delay+1n} {vdd} {en_fall} {vdd} {en_fall+1n} 0)
 ren   ens   en    1k
 
 vtr4  t4s   0     {vbat*(floor(code_rail/16)-2*floor(code_rail/32))}

@@ -5,30 +5,29 @@ semsol-boost harvest bench
 .include ../cells/semsol_boost.spice
 .include fixture.spice
 
-.param iph=164.5u pload=35u prail=-0.025 steer=0 en_delay=10n en_fall=1 code_rail=16 code_bat=16
+.param iph=164.5u pload=35u prail=-0.025 en_delay=10n en_fall=1 code_rail=16 code_bat=16
 .csparam vbatc={vbat}
 .csparam vddc={vdd}
 .csparam ploadc={pload}
 
-* precharge: rail outside the band, PV at its trip, latches idle
+* precharge: rail outside the band, PV at its trip
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
-.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
-.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
 
 .control
+set wr_singlescale
+set wr_vecnames
 set wins = ( rail battery )
 let half = vbatc/2
 let rload = vddc*vddc/ploadc
 let index = 0
 
-* packets skipped and measured in each window, and the window's length:
-* 12 packets of at least 54 kHz. TMAX 20 ns: with 200 ns ngspice took
-* whole packet starts in one step and landed latches in wrong states.
+* packets skipped and measured in each window; the run stops at the last
+* measured sample, and tstop only bounds a run that has stopped packing
 let nskip = 3
 let nmeas = 8
 let nlast = nskip + nmeas
 let nring = nlast - 1
-let tstop = 0.23m
+let tstop = 0.4m
 let tmax = 20n
 
 foreach win $wins
@@ -36,19 +35,36 @@ foreach win $wins
   * window set-up: the rail starts 25 mV below or above its set point
   if index = 0
     alterparam prail=-0.025
-    alterparam steer=0
   else
     alterparam prail=0.025
-    alterparam steer=1
   end
   reset
   save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(lx_sw) v(lx_pv) v(cal_clk) v(xdut.damp_off)
+  save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
   save @r.xdut.xzcs.xcmp.xrr_ref.rbody[i] @r.xdut.xzcs.xcmp.xrr_sense.rbody[i]
   save @r.xdut.xzcs.xcmp.xrb_ref.rbody[i] @r.xdut.xzcs.xcmp.xrb_sense.rbody[i]
   save @m.xdut.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id]
   save @m.xdut.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id]
   save @m.xdut.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
+  stop when v(cal_clk) > $&half
   tran 1n $&tstop 0 $&tmax
+  let count = 1
+  while count < nlast
+    delete all
+    stop when v(cal_clk) < $&half
+    resume
+    delete all
+    stop when v(cal_clk) > $&half
+    resume
+    let count = count + 1
+  end
+  delete all
+
+  * packet log for the wrong-packet count
+  let energize = v(xdut.gnd_on)/vddc
+  let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+  let sample = v(cal_clk)/vbatc
+  wrdata packets_{$win}.txt energize drain sample
 
   * packets nskip to nlast
   meas tran ta_$win when v(cal_clk)=$&half rise=$&nskip
@@ -103,7 +119,7 @@ foreach win $wins
   let ring = abs(v(lx_sw) - v(lx_pv))
   meas tran ring_$win max ring from=$&ring_from to=$&ring_to
 
-  * static battery draw in the idle after packet 44
+  * static battery draw in the idle before the last packet
   let idle_from = td + 2u
   let idle_to = tn - 100n
   meas tran pvbatidle_$win avg p_vbat from=$&idle_from to=$&idle_to
@@ -133,6 +149,8 @@ foreach win $wins
   echo "win_fpv_khz_$win = $&f_fpv"
   echo "win_lxmax_v_$win = $&f_lxmax"
   echo "win_lxmin_v_$win = $&f_lxmin"
+  let f_stress = vbatc - lxmin_$win
+  echo "vbat_less_lx_sw_min_v = $&f_stress"
   echo "win_above_ns_$win = $&f_above"
   echo "win_qvbat_pc_$win = $&f_qvbat"
   echo "win_qvctl_pc_$win = $&f_qvctl"

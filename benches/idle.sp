@@ -19,8 +19,9 @@ let i_vbat = i(vbm)
 meas tran irail avg i_rail from=10u to=20u
 meas tran ivbat avg i_vbat from=10u to=20u
 meas tran calmax max v(cal_clk) from=1u to=20u
-let f_rail = irail*1e6
-let f_vbat = ivbat*1e6
+* magnitudes: a current out of the rail pin is vbat leaking into the rail
+let f_rail = abs(irail)*1e6
+let f_vbat = abs(ivbat)*1e6
 echo "idle_rail_ua = $&f_rail"
 echo "idle_vbat_ua = $&f_vbat"
 echo "idle_cal_clk_v = $&calmax"

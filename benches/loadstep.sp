@@ -6,24 +6,33 @@ semsol-boost load-step bench
 .include fixture.spice
 
 * 130 uW at 0.45 V: photocurrent = 130 uW / 0.45 V plus the diode's 8.93 uA
-.param iph=297.8u pload=10u prail=-0.0048 steer=1 pstep=50u
+.param iph=297.8u pload=10u prail=0.0052 pstep=50u ppull=0
 .param en_delay=10n en_fall=1 code_rail=16 code_bat=16
 .csparam vddc={vdd}
 .csparam halfc={vdd/2}
 .csparam halfb={vbat/2}
+.csparam vbatc={vbat}
 
-* load step, 100 ns edge at 5 us
+* load step, 100 ns edge at 15 us
 rstep railn nstep {vdd*vdd/pstep}
 sstep nstep 0 stepc 0 step_switch
-vstepc stepc 0 pwl(0 0 5u 0 5.1u 1)
+vstepc stepc 0 pwl(0 0 15u 0 15.1u 1)
 .model step_switch sw (vt=0.5 vh=0 ron=1 roff=1e12)
 
-* precharge near one band edge with the steering held from before
+* Lower edge: the rail starts above the band, so the first packet steers to
+* the battery, and 10 mA for 10 us then takes it to 0.2 mV above the lower
+* threshold. en clears the steering to the rail, so no start inside the band
+* can hold the battery steering otherwise.
+rpull railn npull {vdd/10m}
+spull npull 0 pullc 0 step_switch
+vpullc pullc 0 pwl(0 0 1u 0 1.01u {ppull} 11u {ppull} 11.01u 0)
+
+* precharge near one band edge
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
-.ic v(xdut.xrc.held)={steer*vdd} v(xdut.xrc.held_n)={(1-steer)*vdd}
-.ic v(xdut.rc_clk)=0 v(xdut.damp_on)={vdd} v(xdut.xseq.energize_done)=0 v(xdut.blank_start)=0
 
 .control
+set wr_singlescale
+set wr_vecnames
 set runs = ( lower upper )
 let index = 0
 
@@ -31,33 +40,47 @@ foreach run $runs
 
   * lower edge: battery steering, load steps up; upper edge: rail steering, 10 uW
   if index = 0
-    alterparam prail=-0.0048
-    alterparam steer=1
+    alterparam prail=0.0052
+    alterparam ppull=1
     alterparam pstep=50u
   else
     alterparam prail=0.0048
-    alterparam steer=0
+    alterparam ppull=0
     alterparam pstep=1e-12
   end
   reset
   save v(railn) v(lx_sw) v(lx_pv) v(vbat) v(cal_clk) v(xdut.bat) v(xdut.damp_off)
+  save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
-  * run until the steering changes, then 100 us more
+  * run until the steering changes, then 100 us more; the lower edge first
+  * waits for the steering to reach the battery
   if index = 0
+    stop when v(xdut.bat) > $&halfc
+    tran 1n 0.4m 0 20n
+    delete all
     stop when v(xdut.bat) < $&halfc
+    resume
+    meas tran tchange_$run when v(xdut.bat)=$&halfc fall=1
   else
     stop when v(xdut.bat) > $&halfc
+    tran 1n 0.4m 0 20n
+    meas tran tchange_$run when v(xdut.bat)=$&halfc rise=1
   end
-  tran 1n 0.4m 0 20n
-  meas tran tchange_$run when v(xdut.bat)=$&halfc cross=1
   let tend = tchange_$run + 100u
   delete all
   stop when time > $&tend
   resume
   delete all
 
+  * packet log for the wrong-packet count
+  let energize = v(xdut.gnd_on)/vddc
+  let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+  let sample = v(cal_clk)/vbatc
+  wrdata packets_{$run}.txt energize drain sample
+
+  * rail error from the end of the pull on the lower edge
   let error = abs(v(railn) - vddc)
-  meas tran error_$run max error from=0 to=$&tend
+  meas tran error_$run max error from=12u to=$&tend
   meas tran lxmax_$run max v(lx_sw) from=0 to=$&tend
   meas tran lxmin_$run min v(lx_sw) from=0 to=$&tend
 
@@ -82,6 +105,8 @@ foreach run $runs
   echo "run_rail_error_mv__$run = $&f_error"
   echo "run_lx_sw_max_v__$run = $&f_lxmax"
   echo "run_lx_sw_min_v__$run = $&f_lxmin"
+  let f_stress = vbatc - f_lxmin
+  echo "vbat_less_lx_sw_min_v = $&f_stress"
   let f_above = tabove_$run/npk*1e9
   let f_ring = ring_$run*1e3
   echo "run_packets__$run = $&npk"

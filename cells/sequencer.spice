@@ -58,8 +58,9 @@ xenb  en      en_n    vctl vss gate_inv wp=0.84 wn=0.42
 xcalb cal_clk cal_n   vctl vss gate_inv wp=0.84 wn=0.42
 xset  en req blank_n cal_n set_n vctl vss seq_nand4
 
-xps   rc_clk  set_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+     ad=0.29  as=0.29  pd=2.58 ps=2.58
+* A standard PMOS gives about 19 uA/um from 1 V, so 4 um sets 50 fF in 1 ns
+xps   rc_clk  set_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=4 l=0.15
++     ad=1.16  as=1.16  pd=8.58 ps=8.58
 * reset twice the set, since both follow cal_clk for one gate
 xpr1  rc_clk  cal_clk vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
@@ -67,7 +68,7 @@ xpr2  rc_clk  en_n    pr_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xpr3  pr_mid  seen_n  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xpk   rc_clk  damp_on vctl vss gate_keep
+xpk   rc_clk  damp_on vctl vss gate_keep side=5
 
 * ------------------------------------------------------------------------------
 * Arm, on-time start and energize
@@ -90,13 +91,14 @@ xpv   en_n damp_on pv_on vctl vss gate_nand2 wp=0.84 wn=0.64
 * ------------------------------------------------------------------------------
 * Set by the sample, cleared once the blank ramp has run down. The clear waits
 * for cal_clk to fall, so set and clear never act together.
-xbs   blank   cal_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+     ad=0.29  as=0.29  pd=2.58 ps=2.58
+* cal_clk lasts a few ns, so the set must finish within it
+xbs   blank   cal_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=4 l=0.15
++     ad=1.16  as=1.16  pd=8.58 ps=8.58
 xbr1  blank   blank_done br_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xbr2  br_mid  cal_n   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xbk   blank   blank_n vctl vss gate_keep
+xbk   blank   blank_n vctl vss gate_keep side=5
 
 * 60 nA from ib_blank runs the ramp down by half of vctl in about 500 ns;
 * at least 330 ns with the corners of the capacitor, the bias and the trip.
