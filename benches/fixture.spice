@@ -5,13 +5,14 @@
 * ==============================================================================
 * Simulator
 * ==============================================================================
-* Gear integration with ngspice's own charge and truncation tolerances. Every
+* Gear integration with ngspice's own charge tolerance and trtol 3. Every
 * latch of the IP holds its state whatever the step, so the tight charge
-* tolerance and trtol 2 of the first cut, which held its NAND latches in
-* place at four times the cost a packet, are no longer needed. reltol 2e-3
-* sets the accuracy of v(pv), and so of the packet times. Each deck sets
-* TMAX 20 ns on its transient, which fixes the cost of the idle stretches.
-.option method=gear reltol=2e-3 klu
+* tolerance of the first cut is no longer needed. trtol 7 shortened the
+* packet period of the rail window by 7 %; trtol 3 kept it within 0.2 % of
+* trtol 2 with a charge tolerance of 1e-16 C, at a third of the iterations.
+* reltol 2e-3 sets the accuracy of v(pv), and so of the packet times. Each
+* deck sets TMAX 20 ns on its transient.
+.option method=gear trtol=3 reltol=2e-3 klu
 
 * ==============================================================================
 * PV cell

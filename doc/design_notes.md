@@ -1,6 +1,6 @@
 # semsol-boost design notes
 
-Each note records a design failure met while building the first transistor cut: what failed, its cause and its fix. Figures name the bench and corner that showed them and come from the schematic.
+Each note records a design failure met while building the IP: what failed, its cause and its fix. Figures name the bench and corner that showed them and come from the schematic.
 
 ## 1 Power stage
 
@@ -68,3 +68,24 @@ Failures met in the sign-off runs of 2026-12-20 (schematic, both trim codes at 1
 | 5.2 | At ss_cold lx_sw reached 2.16 to 2.52 V in battery drains and fell to -0.21 to -0.53 V after rail drains (harvest, five seeds and the nominal run). | At the reset code 16 the switches open with current left or reversed; once Mbat opens nothing clamps lx_sw below its junction (second review, case S1). | Open: the calibration logic trims both codes (milestone three); the clamp of case S1 is not built. |
 | 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | Not found yet. | Open. |
 | 5.4 | lx_sw reached 1.953 V at tt when Mbat took the first battery drain from a 0.525 V cell (enable, en falling runs). | Not confirmed: that drain starts near 8.9 mA, about 20 % above a packet from 0.45 V, so lx_sw slews faster before Mbat closes. | Open. |
+
+## 6 Cost of a packet
+
+The cost of a whole-circuit packet is counted by `make cost`, which runs the rail window at tt from its start to the sample of its fourth packet and reads ngspice's own counters at the first and the last sample (benches/cost.sp, benches/cost.py). A device evaluation is one Newton iteration of one transistor. The table below gives the figure after each step, all from the schematic at tt.
+
+| Step | Transistors | Accepted points a packet | Rejected points a packet | Iterations a packet | Device evaluations a packet |
+|---|---|---|---|---|---|
+| First cut, as landed | 569 | 2619 | 880 | 10,676 | 6.07 million |
+| Leaner logic with latches that hold their state, first-cut simulator settings | 498 | 2092 | 737 | 8657 | 4.31 million |
+| The same with ngspice's own charge and truncation tolerances | 498 | 873 | 96 | 3727 | 1.86 million |
+| The same with ngspice's own charge tolerance and trtol 3 | 498 | | | 3372 | 1.68 million |
+
+The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 6.1 | The first cut with ngspice's default charge tolerance and trtol 7 ran one packet and then energized a second time with no sample (cost bench, tt). | Its NAND latches settle in either state when one step crosses an edge. | Every latch is a storage node of 50 to 100 fF with a keeper of 0.42 um by 20 um, set and cleared by devices that are never on together (gate_keep in the gate library). The same settings then ran every packet with no wrong packet. |
+| 6.2 | With TMAX 100 ns the packet times drifted by up to 11 % and cal_clk pulsed twice in one sample (cost bench, tt, debug runs). | v(pv) is integrated with fewer points on its slow ramp, and the sample latch of the first cut regenerates within one step. | TMAX stays 20 ns. |
+| 6.3 | The blank latch rose only to 0.66 V of a 1 V supply and fell back, so packets ran back to back (harvest, tt). | cal_clk lasts about 4 ns, and a 1 um standard PMOS from vctl gives about 19 uA, which charged the 100 fF node too slowly. | A 4 um set device and a 50 fF node for the vctl latches. |
+| 6.4 | With ngspice's own truncation tolerance (trtol 7) the rail window's packet period at tt was 14.1 to 14.5 us against 15.3 to 15.5 us with trtol 2 and a charge tolerance of 1e-16 C, and its efficiency 1 point lower (cost bench and harvest, tt, debug runs). trtol 2 with ngspice's own charge tolerance gave two samples with no drain. | A looser truncation test shortens the integration of the slow ramps and the inductor current enough to move the energy of a packet by several percent. | trtol 3 with ngspice's own charge tolerance: 15.29 and 15.43 us, within 0.2 % of the tight run, at 3372 iterations a packet. |
+| 6.5 | The packet logs of the harvest windows were written to one file named packets_. | ngspice read `$win.txt` as a variable named win.txt. | The file name is written `packets_{$win}.txt`. |
