@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------------------
 .include gates.spice
 
-* The pull-up of the pair's gate is an lvt PMOS from rail with its well on
-* vbat, because the same gate node is parked at vbat in battery mode. The
-* pair then has no path from lx_sw into the rail while lx_sw sits at vbat.
+* The pair's gate is parked at vbat whenever arm_rail is low, so no lvt
+* device of the pair ever rests at zero gate drive. Its pull-up to the rail
+* is an NMOS driven to vbat, which is off by a full rail voltage while the
+* gate is parked above the rail.
 
-.subckt rail_switch lx_sw rail vbat vss pair_on bat_mode pair_off
+.subckt rail_switch lx_sw rail vbat vss pair_on arm_rail pair_off
 
 * ------------------------------------------------------------------------------
 * Power pair, 6.2 ohm at tt, 8.3 ohm at ss_cold
@@ -21,37 +22,47 @@ xmr2    rail   gate_pair  mid  mid  sky130_fd_pr__pfet_01v8_lvt w=3000 l=0.35 nf
 * ------------------------------------------------------------------------------
 * Gate control, vbat logic
 * ------------------------------------------------------------------------------
-* on_n low while the pair conducts
-xion    pair_on   on_n     vbat vss  gate_inv wp=1 wn=0.5
+* Every shared gate here rests high while idle. The drivers that rest low
+* are drawn with 0.18 um PMOS, which leak about 0.05 nA/um at ff_hot
+* against 18 nA/um at 0.15 um.
+xarm    arm_rail  arm_n    vbat vss  gate_inv wp=1 wn=0.5
+xon     pair_on   on_n     vbat vss  gate_inv wp=1 wn=0.5
 
-* pull-up request, low when the gate must go to rail
-xnor    pair_on   bat_mode up_a vbat vss gate_nor2 wp=2 wn=0.5
-xup1    up_a      up_b     vbat vss  gate_inv wp=2 wn=1
-xup2    up_b      up_c     vbat vss  gate_inv wp=6 wn=3
-xup3    up_c      up_gate  vbat vss  gate_inv wp=24 wn=12
+* rail pull-up request, low while armed and not conducting
+xup0    arm_rail  on_n     up_n vbat vss gate_nand2 wp=2 wn=2
+xpup    up_gate   up_n     vbat vbat sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2
++       ad=2.32  as=4.64   pd=17.2   ps=34.3
+xnup    up_gate   up_n     vss  vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=1
++       ad=2.32  as=2.32   pd=16.6   ps=16.6
 
-* The pull-down starts while the last pull-up stage is still releasing,
-* because lx_sw rises at about 2 V/ns and lifts the floating gate through
-* Cgd, which moves the pair's clamp on lx_sw above 1.95 V.
-xdn0    pair_on   up_b     dn_a vbat vss gate_nand2 wp=2 wn=2
-xdn1    dn_a      dn_gate  vbat vss  gate_inv wp=16 wn=8
+* pull-down request, low while armed and conducting
+xdn0    pair_on   arm_rail dn_n vbat vss gate_nand2 wp=2 wn=2
+xpdn    dn_gate   dn_n     vbat vbat sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2
++       ad=2.32  as=4.64   pd=17.2   ps=34.3
+xndn    dn_gate   dn_n     vss  vss  sky130_fd_pr__nfet_01v8 w=8  l=0.15 nf=1
++       ad=2.32  as=2.32   pd=16.6   ps=16.6
 
-* vbat park in battery mode
-xpk0    bat_mode  on_n     park_a vbat vss gate_nand2 wp=1 wn=1
-xpk1    park_a    park_b   vbat vss  gate_inv wp=2 wn=1
-xpk2    park_b    park_gate vbat vss gate_inv wp=6 wn=3
+* park request, low while not armed
+xppk    park_gate arm_n    vbat vbat sky130_fd_pr__pfet_01v8 w=2  l=0.18 nf=1
++       ad=0.58  as=0.58   pd=4.58   ps=4.58
+xnpk    park_gate arm_n    vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1
++       ad=0.29  as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 * rail pull-up, sets the opening edge: about 1 ns into 20 pF
-xmpu    gate_pair up_gate   rail vbat sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30
-+       ad=43.5  as=46.4   pd=309    ps=330
+xmpu    rail      up_gate   gate_pair vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8
++       ad=11.6  as=14.5   pd=82.3   ps=102.9
+* Takes the gate the last threshold to the rail, and back down from vbat
+* at arming, where the NMOS has only vbat less rail of drive.
+xmpf    gate_pair up_n      rail  vbat sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=1
++       ad=1.16  as=1.16   pd=8.58   ps=8.58
 * pull-down, its gate driven to vbat, so 40 um is ample
-xmpd    gate_pair dn_gate   vss  vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
+xmpd    gate_pair dn_gate   vss   vss  sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4
 +       ad=5.8   as=8.7    pd=42.3   ps=63.5
-* vbat park, slow is fine
-xmpk    gate_pair park_gate vbat vbat sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2
+* vbat park, a few ns is fine
+xmpk    gate_pair park_gate vbat  vbat sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2
 +       ad=2.9   as=5.8    pd=21.2   ps=42.3
 
 * ------------------------------------------------------------------------------
@@ -87,7 +98,8 @@ cw_lx_sw     lx_sw     vss 100f
 cw_rail      rail      vss 100f
 cw_gate_pair gate_pair vss 200f
 cw_pair_on   pair_on   vss 5f
-cw_bat_mode  bat_mode  vss 10f
+cw_arm_rail  arm_rail  vss 10f
 cw_pair_off  pair_off  vss 10f
+cw_up_gate   up_gate   vss 10f
 
 .ends rail_switch

@@ -17,7 +17,7 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xrs    lx_sw rail vbat vss pair_on bat_mode pair_off rail_switch
+xrs    lx_sw rail vbat vss pair_on en_rail pair_off rail_switch
 
 xcmp   lx_sw rail vbat vss ib_zcs zen en_rail en_bat go go_n
 +      tap_rail tap_bat trip zero_current_comparator
