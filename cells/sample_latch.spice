@@ -1,40 +1,58 @@
 * ------------------------------------------------------------------------------
-* sample_latch.spice  Delayed StrongARM sample of lx_sw after a drain
+* sample_latch.spice  StrongARM sample of lx_sw after a drain
 * ------------------------------------------------------------------------------
 .include gates.spice
 
-* cal_sample is set straight from the StrongARM output, while cal_clk goes
-* through five more gates, so cal_clk never rises ahead of a valid sample.
+* The StrongARM is clocked from a latched trigger and holds its decision
+* until zen falls, so it is also the result latch. cal_clk waits for
+* cal_sample through two more gates. Drivers whose output rests low while
+* idle use 0.18 um PMOS, which leak about 0.05 nA/um at ff_hot against
+* 18 nA/um at 0.15 um.
 
 .subckt sample_latch lx_sw rail vbat vss zen bat_mode trigger
 + cal_clk cal_sample cal_battery
 
 * ------------------------------------------------------------------------------
-* Sample delay, about 4 ns of RC
+* Sample clock, set by trigger and cleared while zen is low
 * ------------------------------------------------------------------------------
-xi_delay   trigger    delay_a    vbat vss  gate_inv wp=1 wn=1
-xr_delay   delay_a    delay_b    vss  sky130_fd_pr__res_high_po w=0.35 l=40
-xm_delay   vss        delay_b    vss  vss  sky130_fd_pr__nfet_01v8
-+          w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi_clk1    delay_b    clk_a      vbat vss  gate_inv wp=1 wn=0.5
-xi_clk2    clk_a      clk_n      vbat vss  gate_inv wp=1 wn=0.5
-xi_clk3    clk_n      clk        vbat vss  gate_inv wp=4 wn=2
+* Set needs zen high and clear needs zen low, so they never act together.
+* clk_n carries the gates of the keeper and the driver, about 5 fF, and the
+* long keeper cannot move it within a step.
+xn_set     clk_n      trigger    set_mid    vss  sky130_fd_pr__nfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_set_zen set_mid    zen        vss        vss  sky130_fd_pr__nfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_clear   clk_n      zen        vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* keeper, a tenth of the set and clear devices
+xp_keep    clk_n      clk        vbat       vbat sky130_fd_pr__pfet_01v8
++          w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xn_keep    clk_n      clk        vss        vss  sky130_fd_pr__nfet_01v8
++          w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* clock driver, about 15 fF of StrongARM gates
+xp_clk     clk        clk_n      vbat       vbat sky130_fd_pr__pfet_01v8
++          w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_clk     clk        clk_n      vss        vss  sky130_fd_pr__nfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Reference select, rail or vbat
+* Steering mode
 * ------------------------------------------------------------------------------
-xi_mode    bat_mode   mode_n     vbat vss  gate_inv wp=1 wn=0.5
-xn_ref_r   rail       mode_n     reference  vss  sky130_fd_pr__nfet_01v8
-+          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_ref_r   rail       bat_mode   reference  vbat sky130_fd_pr__pfet_01v8
-+          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn_ref_b   vbat       bat_mode   reference  vss  sky130_fd_pr__nfet_01v8
-+          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_ref_b   vbat       mode_n     reference  vbat sky130_fd_pr__pfet_01v8
-+          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* holds the reference against the StrongARM kickback, about 150 fF
-xm_ref_hold vss       reference  vss        vss  sky130_fd_pr__nfet_01v8
-+          w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_mode    mode_n     bat_mode   vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_mode    mode_n     bat_mode   vss        vss  sky130_fd_pr__nfet_01v8
++          w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* branch switch gates, each from an equal driver so that every switch
+* takes the same kick; the lx_sw branch's driver is always on
+xp_mode_b  mode_b     mode_n     vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_mode_b  mode_b     mode_n     vss        vss  sky130_fd_pr__nfet_01v8
++          w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp_on      on_p       vss        vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * StrongARM, vbat supply
@@ -42,11 +60,26 @@ xm_ref_hold vss       reference  vss        vss  sky130_fd_pr__nfet_01v8
 * A weak tail stretches the integration phase to about a nanosecond, so the
 * decision is settled before the cross-coupled pairs regenerate.
 xm_tail    tail       clk        vss        vss  sky130_fd_pr__nfet_01v8
-+          w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm_in_p    node_p     lx_sw      tail       vss  sky130_fd_pr__nfet_01v8_lvt
++          w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The reference side has one input on the rail and one on vbat, each
+* behind a switch on its drain, so the kickback lands on a supply. A held
+* reference behind a switch kept the kick for nanoseconds (0.9 pF moved
+* 5 mV), and gates driven from small inverters took 175 mV of kick at
+* ss_cold. node_p carries an off copy of the idle switch.
+xm_in_p    drain_p    lx_sw      tail       vss  sky130_fd_pr__nfet_01v8_lvt
 +          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_in_n    node_n     reference  tail       vss  sky130_fd_pr__nfet_01v8_lvt
+xm_in_r    drain_r    rail       tail       vss  sky130_fd_pr__nfet_01v8_lvt
 +          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_in_b    drain_b    vbat       tail       vss  sky130_fd_pr__nfet_01v8_lvt
++          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sw_p    node_p     on_p       drain_p    vss  sky130_fd_pr__nfet_01v8
++          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sw_o    node_p     vss        vss        vss  sky130_fd_pr__nfet_01v8
++          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sw_r    node_n     mode_n     drain_r    vss  sky130_fd_pr__nfet_01v8
++          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_sw_b    node_n     mode_b     drain_b    vss  sky130_fd_pr__nfet_01v8
++          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_latch_p out_n      out_p      node_p     vss  sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_latch_n out_p      out_n      node_n     vss  sky130_fd_pr__nfet_01v8
@@ -67,30 +100,36 @@ xp_pre_nn  node_n     clk        vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Result latches, cleared while zen is low
+* Outputs
 * ------------------------------------------------------------------------------
+* Both output gates trip near a third of vbat, below the dip of the losing
+* StrongARM side, so neither glitches while the pair regenerates.
 * sample: out_n falls when lx_sw is above the reference
-xl_sample  out_n      sample_b   sample     vbat vss gate_nand2
-xl_sampleb sample     out_p      zen        sample_b vbat vss gate_nand3
-xo_sample1 sample     sample_n   vbat vss   gate_inv wp=1 wn=0.5
-xo_sample2 sample_n   cal_sample vbat vss   gate_inv wp=2 wn=1
+xp_sample  cal_sample out_n      vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_sample  cal_sample out_n      vss        vss  sky130_fd_pr__nfet_01v8
++          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xi_sample  cal_sample sample_n   vbat vss   gate_inv wp=0.5 wn=0.5
 
-* decision
-xd_any     out_p      out_n      decided_n  vbat vss gate_nand2
-xd_inv     decided_n  both_high  vbat vss   gate_inv wp=1 wn=0.5
-xl_clk     both_high  clk_b      clk_q      vbat vss gate_nand2
-xl_clkb    clk_q      zen        clk_b      vbat vss gate_nand2
-xo_clk1    clk_q      clk_q_1    vbat vss   gate_inv wp=1 wn=0.5
-xo_clk2    clk_q_1    clk_q_2    vbat vss   gate_inv wp=1 wn=0.5
-xo_clk3    clk_q_2    clk_q_n    vbat vss   gate_inv wp=1 wn=0.5
-xo_clk4    clk_q_n    cal_clk    vbat vss   gate_inv wp=2 wn=1
+* decision, after the sample on an early read
+xp_clk_p   cal_clk    out_p      vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_clk_s   cal_clk    sample_n   vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn_clk_p   cal_clk    out_p      clk_mid    vss  sky130_fd_pr__nfet_01v8
++          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_clk_s   clk_mid    sample_n   vss        vss  sky130_fd_pr__nfet_01v8
++          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* battery drain record
-xb_set     trigger    bat_mode   battery_set vbat vss gate_nand2
-xl_bat     battery_set battery_b battery    vbat vss gate_nand2
-xl_batb    battery    zen        battery_b  vbat vss gate_nand2
-xo_bat1    battery    battery_n  vbat vss   gate_inv wp=1 wn=0.5
-xo_bat2    battery_n  cal_battery vbat vss  gate_inv wp=2 wn=1
+* battery drain record, high while the clock runs in battery mode
+xp_bat_c   bat_mid    clk_n      vbat       vbat sky130_fd_pr__pfet_01v8
++          w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp_bat_m   cal_battery mode_n    bat_mid    vbat sky130_fd_pr__pfet_01v8
++          w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_bat_c   cal_battery clk_n     vss        vss  sky130_fd_pr__nfet_01v8
++          w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xn_bat_m   cal_battery mode_n    vss        vss  sky130_fd_pr__nfet_01v8
++          w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -101,6 +140,7 @@ cw_rail        rail        vss 10f
 cw_zen         zen         vss 5f
 cw_bat_mode    bat_mode    vss 5f
 cw_trigger     trigger     vss 5f
+cw_clk_n       clk_n       vss 2f
 cw_cal_clk     cal_clk     vss 10f
 cw_cal_sample  cal_sample  vss 10f
 cw_cal_battery cal_battery vss 10f
