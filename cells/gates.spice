@@ -63,9 +63,9 @@ xn3 n1 y vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 .subckt gate_keep q qb vdd vss side=7
 xpo qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xno qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* keeper, 0.42 um by 20 um
-xpk q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnk q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20   ad=0.122 as=0.122 pd=1.42 ps=1.42
+* keeper, 0.42 um by 12 um; at 20 um the operating point failed at ss_cold
+xpk q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnk q  qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
 * about 100 fF at the default side of 7 um
 xc  q  vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 .ends gate_keep
