@@ -55,11 +55,10 @@ xn3 n1 y vdd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 * ==============================================================================
 * Storage node of a latch
 * ==============================================================================
-* The node is held by about 100 fF and a keeper of well under a microamp, so
-* no time step of up to 100 ns lets the keeper carry it across the inverter's
-* trip: the state before a step is the only solution of the step unless a
-* set or reset device drives the node. Set and reset devices sit outside, on
-* q, and are never on together.
+* The node holds 50 to 100 fF and its keeper has about a two-hundredth of
+* the W/L of the devices that set and clear it, so within one time step the
+* node moves with its set or clear device and the keeper only restores it.
+* Set and clear devices sit outside, on q, and are never on together.
 .subckt gate_keep q qb vdd vss side=7
 xpo qb q  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xno qb q  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
