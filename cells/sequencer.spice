@@ -89,16 +89,17 @@ xpv   en_n damp_on pv_on vctl vss gate_nand2 wp=0.84 wn=0.64
 * ------------------------------------------------------------------------------
 * Blank latch and its delay
 * ------------------------------------------------------------------------------
-* Set by the sample, cleared once the blank ramp has run down. The clear waits
-* for cal_clk to fall, so set and clear never act together.
-* cal_clk lasts a few ns, so the set must finish within it
-xbs   blank   cal_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+     ad=1.16  as=1.16  pd=8.58 ps=8.58
-xbr1  blank   blank_done br_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+* The latch stores blank_n, so the short cal_clk sets it through an NMOS with
+* a vbat-level gate, which is strong at ss_cold where a standard PMOS from
+* vctl is not. The clear waits for cal_clk to fall, so set and clear never
+* act together.
+xbs   blank_n cal_clk vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xbr2  br_mid  cal_n   vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xbr1  blank_n blank_done_n br_mid vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xbk   blank   blank_n vctl vss gate_keep side=5
+xbr2  br_mid  cal_clk vctl  vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xbk   blank_n blank   vctl vss gate_keep side=5
 
 * 60 nA from ib_blank runs the ramp down by half of vctl in about 500 ns;
 * at least 330 ns with the corners of the capacitor, the bias and the trip.
@@ -117,6 +118,7 @@ xpbd  blank_done ramp vctl vctl sky130_fd_pr__pfet_01v8 w=0.42 l=2
 +     ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnbd2 blank_done ramp vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2
 +     ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbdi  blank_done blank_done_n vctl vss gate_inv wp=0.84 wn=0.42
 
 * ------------------------------------------------------------------------------
 * vbat domain
