@@ -101,6 +101,11 @@ xbr2  br_mid  cal_clk vctl  vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xbk   blank_n blank   vctl vss gate_keep side=5
 
+* cleared while en is low, since the latch and its ramp otherwise have an
+* operating point in mid-swing
+xben  blank_n en      vctl  vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++     ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * 60 nA from ib_blank runs the ramp down by half of vctl in about 500 ns;
 * at least 330 ns with the corners of the capacitor, the bias and the trip.
 xnbd  ib_blank ib_blank vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2

@@ -192,7 +192,107 @@ calibration logic, which is not built yet.
        vbat come with the logic.
      - The ports exist now; the bridge comes with milestone three.
 
-4 Review runs
+4 Review of the first transistor cut
+====================================
+
+The first transistor cut was reviewed after it landed, by reading its
+netlists and benches, by short simulations at tt, ff_hot and four crossed
+corners, and by a count of the time points, iterations and transistors of a
+packet. The table below holds its findings, the fix built for each and the
+row or run that covers it. Figures come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The rail pair sat at zero gate drive between rail and lx_sw while
+       parked at the rail, and its lvt pull-up sat at zero gate drive between
+       vbat and the rail: 40 uA from the rail and 15.6 uA from vbat at
+       ff_hot.
+     - serious
+     - The pair's gate is parked at vbat outside a rail drain in both
+       steering modes and goes to the rail only from the drain's arming to
+       its sample, through an NMOS pull-up. No lvt device sits at zero gate
+       drive between two supplies.
+     - Bench idle, rows idle_rail and idle_vbat at every corner.
+   * - T2
+     - The battery search kept the last early code, so Mbat opened with
+       0.3 to 0.4 mA left and lx_sw reached 2.06 V.
+     - serious
+     - The battery search converges on the first late code, the sample is
+       taken nearer the opening, and a weak section of Mbat carries what is
+       left until lx_sw is below vbat.
+     - Bench zcs_trim at every corner: row battery_search_lx_max and the
+       known answer on battery drains.
+   * - T3
+     - A packet latch set with the on-time done and Mgnd never on was a
+       state that en could not clear; every bench hid it with .ic.
+     - serious
+     - en low clears the packet latch whenever Mgnd has not been on in this
+       packet, and the steering and blank latches; no bench sets an internal
+       node of the IP.
+     - Row enable_from_stuck: the enable bench starts with en high from that
+       state (reached through .nodeset, which only steers the solver), drops
+       en for 0.5 us and counts the packets after en rises.
+   * - T4
+     - The -0.3 V bound on lx_sw let more than 1.95 V stand across the gate
+       oxides whose gates sit at vbat.
+     - serious
+     - The bound is vbat less the lowest lx_sw, at most 1.95 V.
+     - Rows lx_sw_low_harvest, lx_sw_low_loadstep and enable_lx_low at every
+       corner.
+   * - T5
+     - A packet cost about 2600 time points and 13,000 iterations over 569
+       transistors.
+     - serious
+     - Leaner logic whose latches hold their state whatever the step, so the
+       first cut's tight charge tolerance and trtol 2 could go; each harvest
+       window stops at its last measured packet.
+     - `make cost` and the design notes, section 6.
+   * - T6
+     - Only the diagonal corners were run; the on-time compensation adds off
+       the diagonal.
+     - moderate
+     - The crossed corners are run once with each block's shortest bench.
+     - `make crossed`, recorded in the crossed-corner table in doc/.
+   * - T7
+     - zcs_trim started every trial with zen and the drain on at the
+       operating point.
+     - moderate
+     - Each trial starts idle and raises zen before the ramp.
+     - Bench zcs_trim.
+   * - T8
+     - The comparator's high-impedance nodes carried no wire estimate.
+     - moderate
+     - Wire estimates on those nodes, then the drawn blocks extracted.
+     - Bench zcs_comparator and the drawn core (signoff/zcs_core.toml).
+   * - T9
+     - The binary trim DAC's mid-scale carry had about 0.6 LSB sigma of DNL.
+     - moderate
+     - A DAC that is monotonic at mid-scale by construction.
+     - The trim DAC's block bench and the drawn core.
+   * - T10
+     - The known answer ran on rail drains only, and the trim bench had no
+       bond inductance and an ideal ground.
+     - minor
+     - The known answer on battery drains too.
+     - Bench zcs_trim.
+   * - T11
+     - A 5.6 ns step set the packet latch, arm, Mgnd-seen and rail_go
+       together with Mgnd never on.
+     - serious
+     - Every latch is a storage node with a weak keeper, set and cleared by
+       devices that are never on together.
+     - Rows wrong_packets_harvest, wrong_packets_loadstep and
+       wrong_packets_enable at every corner and seed.
+
+5 Review runs
 =============
 
 Each run below is part of the CI sign-off run of 2026-12-20 on the
