@@ -41,3 +41,12 @@ cost:
 
 clean:
 	rm -rf build
+
+# block benches once at the crossed corners, recorded outside sign-off
+CROSSED := ss_cold_high_battery,ff_hot_low_rail,tt_hot,ss_passives_low,ff_passives_high
+BLOCKS  := bias_mirror level_shifter on_time pv_comparator rail_comparator \
+           power_stage zcs_comparator zcs_sample zcs_core_supply
+
+.PHONY: crossed
+crossed:
+	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/crossed

@@ -1,6 +1,7 @@
 * ------------------------------------------------------------------------------
 * on_time.spice  Current-starved 400 ns one-shot
 * ------------------------------------------------------------------------------
+.include gates.spice
 
 .subckt on_time start done vctl vss ib_ot
 
@@ -22,26 +23,31 @@ xn_run    ramp  start tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Timing capacitor
 * ------------------------------------------------------------------------------
-xc_ramp   ramp vss sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
+* A pfet in accumulation, with its nwell, source and drain at vss, in place
+* of a MIM capacitor. The MIM capacitor moves 15 % each way with the passives
+* corner, which no MOS threshold can follow once the corners cross, while
+* this capacitance moves under 2 % over every corner.
+* about 57 fF over the 0.6 V to 1.0 V swing, 7.7 um2
+xc_ramp   vss     ramp    vss     vss  sky130_fd_pr__pfet_01v8 w=2.8 l=2.75
++         ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * recharge to vctl while start is low
 xp_pre    ramp start vctl vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +         ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
-* Threshold, about 0.6 of vctl
+* Threshold, 0.62 of vctl
 * ------------------------------------------------------------------------------
-* The capacitor spreads 11 % each way over corners. The divider therefore
-* stands on an lvt diode, whose gate voltage rises at ss_cold and falls at
-* ff_hot, so the swing to the threshold shrinks where the capacitor grows.
-* It is switched at the top, so level rises from vss at each start and never
-* crosses the ramp from above.
+* Switched at the top, so level rises from vss at each start and never
+* crosses the ramp from above. The divider stands on vss, so both its nodes
+* rest at vss through the resistors while idle and it has one operating
+* point. A plain fraction of vctl moves the on-time 5 % with the rail, which
+* the corners leave room for.
 xp_div    divider start_n vctl    vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +         ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr_top    divider level   vss     sky130_fd_pr__res_xhigh_po w=0.35 l=175
-xr_bottom level   foot    vss     sky130_fd_pr__res_xhigh_po w=0.35 l=95
-xn_foot   foot    foot    vss     vss  sky130_fd_pr__nfet_01v8_lvt w=5 l=1
-+         ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 3.5 Mohm in all, 0.3 uA while running
+xr_top    divider level   vss     sky130_fd_pr__res_xhigh_po w=0.35 l=180
+xr_bottom level   vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=295
 
 * ------------------------------------------------------------------------------
 * Comparator, biased only while start is high
@@ -70,20 +76,11 @@ xn_cidle  cout    start_n vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * done needs no latch: once past the level the ramp runs on to vss, so the
 * comparator holds done until start falls and clears it.
-xp_tbuf   cout_n  cout    vctl    vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+         ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn_tbuf   cout_n  cout    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+         ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_done   done    cout_n  vctl    vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+         ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn_done   done    cout_n  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+         ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtbuf     cout    cout_n  vctl    vss  gate_inv wp=0.84 wn=0.42
+xdone     cout_n  done    vctl    vss  gate_inv wp=0.84 wn=0.42
 
 * start inverter
-xp_sb     start_n start   vctl    vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+         ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn_sb     start_n start   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+         ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb       start   start_n vctl    vss  gate_inv wp=0.84 wn=0.42
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -91,5 +88,7 @@ xn_sb     start_n start   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 cw_start  start vss 5f
 cw_done   done  vss 5f
 cw_ib_ot  ib_ot vss 20f
+cw_ramp   ramp  vss 2f
+cw_level  level vss 2f
 
 .ends on_time

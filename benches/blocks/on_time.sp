@@ -30,7 +30,7 @@ cload done 0 5f
 
 .control
 set num_threads=1
-save v(start) v(done) v(xshot.ramp) i(vctl)
+save v(start) v(done) v(xshot.ramp) v(xshot.level) i(vctl)
 tran 1n 41u 0 5n
 
 let half = vctlc/2
@@ -54,6 +54,10 @@ meas tran tr3 when v(xshot.ramp)=level95 rise=1 td=19.084u
 let done_fall_ns = (tdf3 - tf3)*1e9
 let reset_ns     = (tr3 - tf3)*1e9
 
+* threshold at rest before the first start, from the operating point
+meas tran level_rest find v(xshot.level) at=0.9u
+let level_idle_mv = level_rest*1e3
+
 * supply, idle, held and one 60 kHz period
 meas tran i_idle avg i(vctl) from=10u to=17u
 meas tran i_held avg i(vctl) from=37u to=39.5u
@@ -67,6 +71,7 @@ echo "ton_first_ns = $&ton_first_ns"
 echo "ton_gap_ns = $&ton_gap_ns"
 echo "done_fall_ns = $&done_fall_ns"
 echo "reset_ns = $&reset_ns"
+echo "level_idle_mv = $&level_idle_mv"
 echo "ivctl_idle_ua = $&ivctl_idle_ua"
 echo "ivctl_held_ua = $&ivctl_held_ua"
 echo "ivctl_ua = $&ivctl_ua"
