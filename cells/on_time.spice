@@ -45,9 +45,9 @@ xp_pre    ramp start vctl vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * the corners leave room for.
 xp_div    divider start_n vctl    vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +         ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3.5 Mohm in all, 0.3 uA while running
-xr_top    divider level   vss     sky130_fd_pr__res_xhigh_po w=0.35 l=180
-xr_bottom level   vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=295
+* 3.9 Mohm in all, 0.26 uA while running
+xr_top    divider level   vss     sky130_fd_pr__res_xhigh_po w=0.35 l=199
+xr_bottom level   vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=326
 
 * ------------------------------------------------------------------------------
 * Comparator, biased only while start is high
