@@ -38,8 +38,9 @@ xrc rail_pin vref vctl 0 clk bat rdy rail_comparator
 cbat  bat 0 5f
 crdy  rdy 0 5f
 
-* start with bat low
-.ic v(xrc.held)=0 v(xrc.held_n)={vctl_level} v(bat)=0
+* No start state is set. The rail sits 20 mV below the set point through the
+* first decisions, which clear bat from either state, and the thresholds are
+* read after them.
 
 .control
 set num_threads=1
@@ -49,9 +50,9 @@ tran 1n 1096u 0 5n
 let half = vctlc/2
 
 * thresholds at the decisions that flip bat
-meas tran t_up when v(bat)=half rise=1
+meas tran t_up when v(bat)=half rise=1 td=10u
 meas tran r_up find v(rail) at=t_up
-meas tran t_down when v(bat)=half fall=1
+meas tran t_down when v(bat)=half fall=1 td=543.3u
 meas tran r_down find v(rail) at=t_down
 let thr_up_mv   = (r_up - setc)*1e3
 let thr_down_mv = (r_down - setc)*1e3
