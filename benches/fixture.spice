@@ -94,7 +94,3 @@ ccclk cal_clk     0 20f
 ccsmp cal_sample  0 20f
 ccbat cal_battery 0 20f
 ccrst cal_reset_n 0 20f
-
-* The one-shot's threshold divider floats while idle; started at vss, since
-* floating xhigh_po nodes otherwise give a false operating point.
-.ic v(xdut.xton.divider)=0 v(xdut.xton.level)=0 v(xdut.xton.foot)=0
