@@ -20,12 +20,10 @@ vstepc stepc 0 pwl(0 0 15u 0 15.1u 1)
 .model step_switch sw (vt=0.5 vh=0 ron=1 roff=1e12)
 
 * Lower edge: the rail starts above the band, so the first packet steers to
-* the battery, and 10 mA for 10 us then takes it to 0.2 mV above the lower
-* threshold. en clears the steering to the rail, so no start inside the band
+* the battery, and 10 mA for 10 us, with 100 ns edges, then takes it to
+* 0.2 mV above the lower threshold. en clears the steering to the rail, so no start inside the band
 * can hold the battery steering otherwise.
-rpull railn npull {vdd/10m}
-spull npull 0 pullc 0 step_switch
-vpullc pullc 0 pwl(0 0 1u 0 1.01u {ppull} 11u {ppull} 11.01u 0)
+ipull railn 0 pwl(0 0 1u 0 1.1u {ppull*10m} 11u {ppull*10m} 11.1u 0)
 
 * precharge near one band edge
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
