@@ -11,8 +11,11 @@
 * packet period of the rail window by 7 %; trtol 3 kept it within 0.2 % of
 * trtol 2 with a charge tolerance of 1e-16 C, at a third of the iterations.
 * reltol 2e-3 sets the accuracy of v(pv), and so of the packet times. Each
-* deck sets TMAX 20 ns on its transient.
-.option method=gear trtol=3 reltol=2e-3 klu
+* deck sets TMAX 20 ns on its transient. The operating point skips the plain
+* Newton start and begins with gmin stepping, because the plain start swung
+* some res_xhigh_po bodies far enough to overflow their model's power term
+* (enable at ss_cold and ff_hot), which ngspice reports as an error.
+.option method=gear trtol=3 reltol=2e-3 klu noopiter
 
 * ==============================================================================
 * PV cell
