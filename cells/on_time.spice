@@ -27,8 +27,8 @@ xn_run    ramp  start tap vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * of a MIM capacitor. The MIM capacitor moves 15 % each way with the passives
 * corner, which no MOS threshold can follow once the corners cross, while
 * this capacitance moves about 2 % over the corners.
-* about 57 fF over the 0.6 V to 1.0 V swing, 7.7 um2
-xc_ramp   vss     ramp    vss     vss  sky130_fd_pr__pfet_01v8 w=2.8 l=2.75
+* about 56 fF over the 0.6 V to 1.0 V swing, 7.6 um2
+xc_ramp   vss     ramp    vss     vss  sky130_fd_pr__pfet_01v8 w=2.8 l=2.72
 +         ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * recharge to vctl while start is low

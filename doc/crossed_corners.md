@@ -27,7 +27,7 @@ signoff sim benches/crossed.toml bias_mirror level_shifter on_time pv_comparator
     --samples 0 -j 2 --out build/signoff/crossed
 ```
 
-Every bench is a block bench from benches/blocks, fed through real source impedances and loaded by its next stage. The bias currents are ideal sources that stand for the bias_mirror outputs. No bench of the blocks that this document changes sets a node with .ic: the rail comparator's bench now starts from its operating point, with the rail below the band through its first decisions, and reads its thresholds after them.
+Every bench is a block bench from benches/blocks, fed through real source impedances and loaded by its next stage. The bias currents are ideal sources that stand for the bias_mirror outputs. The benches of bias_mirror, level_shifter, on_time, pv_comparator and rail_comparator set no node with .ic. The rail comparator's bench starts from its operating point with the rail below the band through its first decisions, and reads its thresholds after them.
 
 ## 3 Results
 
