@@ -17,7 +17,7 @@ semsol-boost enable bench
 * was set and timed out before Mgnd ever closed is a true operating point.
 * The nodeset only steers the solver there; with en low at the operating
 * point, as in every other run, it has no effect.
-.nodeset v(xdut.rc_clk)={vdd} v(xdut.xseq.seen)=0 v(xdut.xrc.held_n)={vdd}
+.nodeset v(xdut.rc_clk)={vdd} v(xdut.xseq.seen)=0 v(xdut.xseq.blank_n)={vdd}
 
 .control
 set wr_singlescale
