@@ -177,4 +177,15 @@ cw_tap_rail  tap_rail  vss 10f
 cw_tap_bat   tap_bat   vss 10f
 cw_trip      trip      vss 5f
 
+* high-impedance nodes, which set the delay near the threshold
+cw_gate_rail  gate_rail  vss 10f
+cw_drain_rail drain_rail vss 5f
+cw_gate_bat   gate_bat   vss 10f
+cw_drain_bat  drain_bat  vss 5f
+cw_out        out        vss 10f
+cw_reference  reference  vss 10f
+cw_stage2     stage2     vss 5f
+cw_stage3     stage3     vss 5f
+cw_tail2      tail2      vss 5f
+
 .ends zero_current_comparator
