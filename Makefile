@@ -41,3 +41,10 @@ cost:
 
 clean:
 	rm -rf build
+
+# drawn zero-current comparator and trim DAC, GDS into build/gds
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout:
+	$(KLAYOUT_PYTHON) layout/zcs_core.py build/gds

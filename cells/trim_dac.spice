@@ -10,6 +10,9 @@
 * Both legs share the units. Each unit group reaches a leg through that leg's
 * own enable switch first, so a leg that is off joins no two groups and its
 * code never steers current into the other leg.
+*
+* The cell is drawn (layout/zcs_core.py), so it carries no estimated wire
+* loads: simulations take them from its extraction.
 
 .subckt trim_dac tap_rail tap_bat nb vbat vss en_rail en_bat
 + tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0

@@ -17,6 +17,9 @@
 * at the zero crossing. Released from the energize state instead, with the
 * sense source swinging from ground to vbat, the comparator kicked its
 * shared gate and tripped at once or missed the whole drain.
+*
+* The cell is drawn (layout/zcs_core.py), so it carries no estimated wire
+* loads: simulations take them from its extraction.
 
 .subckt zero_current_comparator lx_sw rail vbat vss nb en en_rail en_bat
 + go go_n tap_rail tap_bat trip
@@ -160,32 +163,5 @@ xi_en      en         en_n       vbat vss  gate_inv wp=1 wn=0.5
 xs_trip    stage3     trip_b     vbat vss  gate_schmitt
 xi_trip1   trip_b     trip_n     vbat vss  gate_inv wp=1 wn=0.5
 xi_trip2   trip_n     trip       vbat vss  gate_inv wp=2 wn=1
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_lx_sw     lx_sw     vss 10f
-cw_rail      rail      vss 10f
-cw_vbat      vbat      vss 10f
-cw_nb        nb        vss 20f
-cw_en        en        vss 5f
-cw_en_rail   en_rail   vss 5f
-cw_en_bat    en_bat    vss 5f
-cw_go        go        vss 5f
-cw_go_n      go_n      vss 5f
-cw_tap_rail  tap_rail  vss 10f
-cw_tap_bat   tap_bat   vss 10f
-cw_trip      trip      vss 5f
-
-* high-impedance nodes, which set the delay near the threshold
-cw_gate_rail  gate_rail  vss 10f
-cw_drain_rail drain_rail vss 5f
-cw_gate_bat   gate_bat   vss 10f
-cw_drain_bat  drain_bat  vss 5f
-cw_out        out        vss 10f
-cw_reference  reference  vss 10f
-cw_stage2     stage2     vss 5f
-cw_stage3     stage3     vss 5f
-cw_tail2      tail2      vss 5f
 
 .ends zero_current_comparator
