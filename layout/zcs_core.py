@@ -1,13 +1,6 @@
 # ------------------------------------------------------------------------------
 # zcs_core.py  Drawn trim DAC and zero-current comparator
 # ------------------------------------------------------------------------------
-"""Draws each cell from its schematic: one row of devices, one routing channel.
-
-Every device of the schematic is drawn from layers in a single row. Each
-terminal rises on its own metal2 strap into a channel above the row, where
-every net owns one metal3 track, so a strap meets only its own net's track.
-"""
-import re
 import sys
 from pathlib import Path
 
@@ -39,7 +32,6 @@ WELL = 0.25          # nwell past diffusion and tap
 GAP = 0.30           # device to device
 WELL_GAP = 0.90      # between two wells, for 1.27 um of nwell spacing
 STRAP = 0.30         # metal2 strap width
-STRAP_PITCH = 0.60
 TRACK = 0.34         # metal3 track width
 TRACK_PITCH = 0.70
 
@@ -92,14 +84,20 @@ def draw_mos(cell, x0, kind, w, l, nf, nets, dummies=False):
     top = finger
 
     # Dummy gates stand just off both ends of the diffusion, short of the
-    # gate bar, and float, so they add no device to the extracted netlist.
+    # gate bar, so they add no device to the extracted netlist. Each is tied
+    # to the source (every matched piece has its source on its body), because
+    # a floating dummy leaves the extracted netlist a node with no DC path.
     tap_gap = TAP_GAP
     if dummies:
         gx = x0 + max(0.7, l + 0.5)
-        cell.box("poly", gx - 0.075 - l, -ENDCAP, gx - 0.075, top - 0.05)
-        cell.box("poly", gx + width + 0.075, -ENDCAP, gx + width + 0.075 + l,
-                 top - 0.05)
         tap_gap = 0.075 + l + 0.3
+        for left in (gx - 0.075 - l, gx + width + 0.075):
+            cell.box("poly", left, -0.8, left + l, top - 0.05)
+            cell.square("licon", left + l / 2, -0.6, 0.17)
+            cell.square("npc", left + l / 2, -0.6, 0.37)
+        cell.box("li", gx - 0.075 - l / 2 - 0.165, -0.685, gx + 0.23, -0.515)
+        cell.box("li", gx + width + 0.075 + l / 2 - 0.165, -0.685,
+                 gx + width + tap_gap + 0.29, -0.515)
 
     cell.box("diff", gx, 0, gx + width, top)
     columns = [gx + i * (l + SD) for i in range(nf + 1)]
@@ -279,7 +277,13 @@ def finger_count(entry):
 
 
 def draw_cell(layout, name, schematic, order, ports):
-    """Places the devices of one schematic in order and routes the channel."""
+    """Places the devices of one schematic in order and routes the channel.
+
+    The devices come from the schematic itself, so the drawing cannot drift
+    from it. Every terminal rises on its own metal2 strap into a channel
+    above the row, where each net owns one metal3 track, so a strap can only
+    meet its own net's track.
+    """
     sources = [ROOT / "cells" / "gates.spice", ROOT / "cells" / schematic]
     devices = {d[0]: d for d in flatten(read_subcircuits(sources), name)}
     cell = Cell(layout, name)
