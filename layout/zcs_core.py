@@ -75,8 +75,10 @@ class Cell:
 # MOS, fingers vertical, sources on the outer columns
 # ==============================================================================
 def draw_mos(cell, x0, kind, w, l, nf, nets, dummies=False):
-    """Draws one device with nf fingers at x0; nets is (d, g, s, b)."""
+    """Draws nf fingers at x0; nets is (d, g, s, b), d a net or one a drain."""
     drain, gate, source, body = nets
+    if isinstance(drain, str):
+        drain = [drain] * (nf // 2 + nf % 2)
     finger = w / nf
     pmos = kind.startswith("pfet")
     width = nf * l + (nf + 1) * SD
@@ -115,8 +117,9 @@ def draw_mos(cell, x0, kind, w, l, nf, nets, dummies=False):
     cell.square("mcon", gx - 0.5, gate_y, 0.17)
     cell.pad(gx - 0.5, gate_y, gate)
 
-    # sources down to a bar, drains up across the gate bar to theirs
-    drain_y = top + BAR_GAP + 0.65
+    # sources down to a bar, drains up across the gate bar to one bar a net
+    nets_up = list(dict.fromkeys(drain))
+    level = {net: top + BAR_GAP + 0.65 + 0.5 * k for k, net in enumerate(nets_up)}
     source_y = -0.6
     for i, cx in enumerate(columns):
         cell.contact_column(cx + 0.06, cx + 0.23, 0.06, top - 0.06)
@@ -124,16 +127,18 @@ def draw_mos(cell, x0, kind, w, l, nf, nets, dummies=False):
             cell.box("li", cx + 0.06, source_y - 0.1, cx + 0.23, top + 0.1)
             cell.square("mcon", cx + SD / 2, source_y, 0.17)
         else:
-            cell.box("li", cx + 0.06, -0.1, cx + 0.23, drain_y + 0.1)
-            cell.square("mcon", cx + SD / 2, drain_y, 0.17)
+            y = level[drain[i // 2]]
+            cell.box("li", cx + 0.06, -0.1, cx + 0.23, y + 0.1)
+            cell.square("mcon", cx + SD / 2, y, 0.17)
     sources = columns[0::2]
-    drains = columns[1::2]
     cell.box("met1", sources[0] + SD / 2 - 0.25, source_y - 0.15,
              sources[-1] + SD / 2 + 0.25, source_y + 0.15)
-    cell.box("met1", drains[0] + SD / 2 - 0.25, drain_y - 0.15,
-             drains[-1] + SD / 2 + 0.25, drain_y + 0.15)
     cell.pad(sources[0] + SD / 2, source_y, source)
-    cell.pad(drains[0] + SD / 2, drain_y, drain)
+    for net in nets_up:
+        xs = [cx for i, cx in enumerate(columns[1::2]) if drain[i] == net]
+        cell.box("met1", xs[0] + SD / 2 - 0.25, level[net] - 0.15,
+                 xs[-1] + SD / 2 + 0.25, level[net] + 0.15)
+        cell.pad(xs[0] + SD / 2, level[net], net)
 
     # body tap to the right
     tx = gx + width + tap_gap
@@ -143,6 +148,16 @@ def draw_mos(cell, x0, kind, w, l, nf, nets, dummies=False):
     cell.box("li", tx + 0.12, source_y - 0.1, tx + 0.29, tap_top + 0.1)
     cell.square("mcon", tx + TAP_W / 2, source_y, 0.17)
     cell.pad(tx + TAP_W / 2, source_y, body)
+
+    # A long NMOS also gets a substrate strip along its foot, so no part of
+    # its diffusion lies 15 um from a tap.
+    if not pmos and width > 13.0:
+        cell.box("tap", gx, -1.4, tx + TAP_W, -1.05)
+        cell.box("psdm", gx - 0.125, -1.525, tx + TAP_W + 0.125, -0.925)
+        cell.box("li", gx, -1.31, tx + 0.29, -1.14)
+        cell.box("li", tx + 0.12, -1.31, tx + 0.29, source_y)
+        for i in range(int((tx - gx) / 0.34)):  # ends 0.12 um inside the strip
+            cell.square("licon", gx + 0.25 + i * 0.34, -1.225, 0.17)
 
     # implants and well, split half way between diffusion and tap
     split = gx + width + tap_gap / 2
@@ -155,6 +170,18 @@ def draw_mos(cell, x0, kind, w, l, nf, nets, dummies=False):
     if kind.endswith("_lvt"):
         cell.box("lvtn", gx - 0.18, -0.18, gx + width + 0.18, top + 0.18)
     return tx + TAP_W + WELL
+
+
+def draw_interleaved(cell, x0, pair):
+    """Draws two devices that differ only in drain on one diffusion, ABBA."""
+    (_, model, nets_a, size_a), (_, _, nets_b, size_b) = pair
+    if nets_a[1:] != nets_b[1:] or size_a != size_b or size_a["nf"] % 2:
+        raise SystemExit(f"cannot interleave {pair[0][0]} and {pair[1][0]}")
+    nf = int(size_a["nf"])
+    drains = [(nets_a, nets_b, nets_b, nets_a)[i % 4][0] for i in range(nf)]
+    kind = model.replace("sky130_fd_pr__", "")
+    return draw_mos(cell, x0, kind, 2 * size_a["w"], size_a["l"], 2 * nf,
+                    [drains] + list(nets_a[1:]), dummies=True)
 
 
 # ==============================================================================
@@ -287,7 +314,8 @@ def draw_cell(layout, name, schematic, order, ports):
     sources = [ROOT / "cells" / "gates.spice", ROOT / "cells" / schematic]
     devices = {d[0]: d for d in flatten(read_subcircuits(sources), name)}
     cell = Cell(layout, name)
-    named = {entry.rstrip("~").split("@")[0] for entry in order}
+    named = {name for entry in order
+             for name in entry.rstrip("~").split("@")[0].split("|")}
     missing = named - set(devices)
     if missing:
         raise SystemExit(f"{name}: no such devices {sorted(missing)}")
@@ -304,6 +332,11 @@ def draw_cell(layout, name, schematic, order, ports):
     for entry in order:
         flipped = entry.endswith("~")
         device, _, piece = entry.rstrip("~").partition("@")
+        if "|" in device:
+            x = draw_interleaved(cell, x, [devices[d] for d in device.split("|")])
+            x += GAP
+            well = False
+            continue
         _, model, nets, size = devices[device]
         kind = model.replace("sky130_fd_pr__", "")
         if well and kind.startswith("pfet"):
@@ -395,23 +428,26 @@ DAC_ORDER = ([f"xr_{s}" for s in DAC_SWITCHES]
 
 # Each leg is mirrored about its input pair (ABBA, dummy gates outside), so
 # the lx_sw side and the output side reach the pair over equal wires. A
-# trailing ~ turns a resistor end for end. The shared sinks interleave, and
-# long sinks are cut so that no diffusion lies 15 um from its tap.
+# trailing ~ turns a resistor end for end. The shared sinks interleave on one
+# diffusion, with the second stage beside them.
 RAIL_LEG = ["xpr_feed", "xrr_ref", "xmr_ref@0", "xmr_sense@0", "xmr_sense@1",
             "xmr_ref@1", "xrr_sense~", "xpr_in", "xpr_hold", "xnr_fix_on",
-            "xnr_fix@0-10", "xnr_fix@11-20", "xnr_ref_on", "xnr_out"]
-SINKS = [f"xn_{side}@{i}" for pair in range(10)
-         for side, i in (("ref", 2 * pair), ("out", 2 * pair),
-                         ("out", 2 * pair + 1), ("ref", 2 * pair + 1))]
-BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xnb_fix@0-9", "xnb_fix@10-19",
-               "xnb_fix@20-29", "xnb_fix_on", "xpb_hold",
+            "xnr_fix", "xnr_ref_on", "xnr_out"]
+SINKS = ["xn_ref|xn_out"]
+SECOND_STAGE = ["xp_in_ref", "xp_in_out", "xp_tail", "xn_mirror",
+                "xn_mirror_off", "xn_load", "xn_stage_off", "xn_stage3",
+                "xp_stage3", "xp_stage3_off", "xp_diode", "xp_bias_off",
+                "xn_diode_on", "xn_diode", "xs_trip_xp1", "xs_trip_xp2",
+                "xs_trip_xp3", "xs_trip_xn1", "xs_trip_xn2", "xs_trip_xn3"]
+BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xnb_fix",
+               "xnb_fix_on", "xpb_hold",
                "xpb_in", "xrb_sense", "xmb_sense@0", "xmb_ref@0", "xmb_ref@1",
                "xmb_sense@1", "xrb_ref~", "xpb_feed"]
 
 CELLS = {
     "trim_dac": ("trim_dac.spice", DAC_ORDER),
     "zero_current_comparator": ("zero_current_comparator.spice",
-                                RAIL_LEG + SINKS + BATTERY_LEG),
+                                RAIL_LEG + SINKS + SECOND_STAGE + BATTERY_LEG),
 }
 
 if __name__ == "__main__":
