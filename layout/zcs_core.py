@@ -352,6 +352,7 @@ def draw_cell(layout, name, schematic, order, ports):
                 x = draw_mos(cell, x, kind, size["w"], size["l"], nf, nets)
         elif kind.startswith("res_high_po"):
             ends = nets[1::-1] if flipped else nets[:2]
+            x += 0.6                   # psdm spacing to a tap before it
             x = draw_resistor(cell, x, size["w"], size["l"], ends)
         elif kind.startswith("cap_mim"):
             x = draw_capacitor(cell, x, size["w"], size["l"], nets)
@@ -427,11 +428,13 @@ DAC_ORDER = ([f"xr_{s}" for s in DAC_SWITCHES]
              + [f"xb_{s}" for s in DAC_SWITCHES[::-1]])
 
 # Each leg is mirrored about its input pair (ABBA, dummy gates outside), so
-# the lx_sw side and the output side reach the pair over equal wires. A
-# trailing ~ turns a resistor end for end. The shared sinks interleave on one
-# diffusion, with the second stage beside them.
+# the lx_sw side and the output side reach the pair over equal wires. The
+# hold switch and the fixed-sink switch of the lx_sw side sit between the
+# pair and its resistor for the same reason. A trailing ~ turns a resistor
+# end for end. The shared sinks interleave on one diffusion, with the second
+# stage beside them.
 RAIL_LEG = ["xpr_feed", "xrr_ref", "xmr_ref@0", "xmr_sense@0", "xmr_sense@1",
-            "xmr_ref@1", "xrr_sense~", "xpr_in", "xpr_hold", "xnr_fix_on",
+            "xmr_ref@1", "xpr_hold", "xnr_fix_on", "xrr_sense~", "xpr_in",
             "xnr_fix", "xnr_ref_on", "xnr_out"]
 SINKS = ["xn_ref|xn_out"]
 SECOND_STAGE = ["xp_in_ref", "xp_in_out", "xp_tail", "xn_mirror",
@@ -439,10 +442,9 @@ SECOND_STAGE = ["xp_in_ref", "xp_in_out", "xp_tail", "xn_mirror",
                 "xp_stage3", "xp_stage3_off", "xp_diode", "xp_bias_off",
                 "xn_diode_on", "xn_diode", "xs_trip_xp1", "xs_trip_xp2",
                 "xs_trip_xp3", "xs_trip_xn1", "xs_trip_xn2", "xs_trip_xn3"]
-BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xnb_fix",
-               "xnb_fix_on", "xpb_hold",
-               "xpb_in", "xrb_sense", "xmb_sense@0", "xmb_ref@0", "xmb_ref@1",
-               "xmb_sense@1", "xrb_ref~", "xpb_feed"]
+BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xpb_in", "xrb_sense", "xnb_fix_on",
+               "xpb_hold", "xmb_sense@0", "xmb_ref@0", "xmb_ref@1",
+               "xmb_sense@1", "xrb_ref~", "xpb_feed", "xnb_fix"]
 
 CELLS = {
     "trim_dac": ("trim_dac.spice", DAC_ORDER),
