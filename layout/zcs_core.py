@@ -429,22 +429,23 @@ DAC_ORDER = ([f"xr_{s}" for s in DAC_SWITCHES]
 
 # Each leg is mirrored about its input pair (ABBA, dummy gates outside), so
 # the lx_sw side and the output side reach the pair over equal wires. The
-# hold switch and the fixed-sink switch of the lx_sw side sit between the
-# pair and its resistor for the same reason. A trailing ~ turns a resistor
-# end for end. The shared sinks interleave on one diffusion, with the second
-# stage beside them.
+# hold switch and the fixed sink of the lx_sw side sit between the pair and
+# its resistor for the same reason, the sink next to its switch, because its
+# drain idles at vss and its charge kicks the leg when the leg turns on.
+# A trailing ~ turns a resistor end for end. The shared sinks interleave on
+# one diffusion, with the second stage beside them.
 RAIL_LEG = ["xpr_feed", "xrr_ref", "xmr_ref@0", "xmr_sense@0", "xmr_sense@1",
-            "xmr_ref@1", "xpr_hold", "xnr_fix_on", "xrr_sense~", "xpr_in",
-            "xnr_fix", "xnr_ref_on", "xnr_out"]
+            "xmr_ref@1", "xpr_hold", "xnr_fix_on", "xnr_fix", "xrr_sense~",
+            "xpr_in", "xnr_ref_on", "xnr_out"]
 SINKS = ["xn_ref|xn_out"]
 SECOND_STAGE = ["xp_in_ref", "xp_in_out", "xp_tail", "xn_mirror",
                 "xn_mirror_off", "xn_load", "xn_stage_off", "xn_stage3",
                 "xp_stage3", "xp_stage3_off", "xp_diode", "xp_bias_off",
                 "xn_diode_on", "xn_diode", "xs_trip_xp1", "xs_trip_xp2",
                 "xs_trip_xp3", "xs_trip_xn1", "xs_trip_xn2", "xs_trip_xn3"]
-BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xpb_in", "xrb_sense", "xnb_fix_on",
-               "xpb_hold", "xmb_sense@0", "xmb_ref@0", "xmb_ref@1",
-               "xmb_sense@1", "xrb_ref~", "xpb_feed", "xnb_fix"]
+BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xpb_in", "xrb_sense", "xnb_fix",
+               "xnb_fix_on", "xpb_hold", "xmb_sense@0", "xmb_ref@0",
+               "xmb_ref@1", "xmb_sense@1", "xrb_ref~", "xpb_feed"]
 
 CELLS = {
     "trim_dac": ("trim_dac.spice", DAC_ORDER),
