@@ -49,3 +49,10 @@ BLOCKS  := bias_mirror level_shifter on_time pv_comparator rail_comparator \
 .PHONY: crossed
 crossed:
 	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/crossed
+
+# drawn zero-current comparator and trim DAC, GDS into build/gds
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: layout
+layout:
+	$(KLAYOUT_PYTHON) layout/zcs_core.py build/gds
