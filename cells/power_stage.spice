@@ -20,12 +20,18 @@ xmpv    pv     gate_pv   lx_pv  vss  sky130_fd_pr__nfet_01v8 w=1200 l=0.15 nf=12
 xmgnd   lx_sw  gate_gnd  vss    vss  sky130_fd_pr__nfet_01v8 w=2000 l=0.15 nf=200
 +       ad=290   as=292.9 pd=2058   ps=2078.6
 
-* battery switch, 2.9 ohm at tt, body on vbat
+* battery switch, 3.1 ohm at tt, 2.9 ohm with its weak section, body on vbat
 * hvt, because a standard PMOS leaks about 5 nA/um at ff_hot in idle.
 * Its resistance is the zero-current comparator's sense signal, and above
 * 1.2 ohm the gate charge saved pays for the added conduction loss.
-xmbat   lx_sw  gate_bat  vbat   vbat sky130_fd_pr__pfet_01v8_hvt w=1300 l=0.15 nf=130
-+       ad=188.5 as=191.4 pd=1337.7 ps=1358.3
+xmbat   lx_sw  gate_bat  vbat   vbat sky130_fd_pr__pfet_01v8_hvt w=1220 l=0.15 nf=122
++       ad=176.9 as=179.8 pd=1255.3 ps=1275.9
+
+* weak section of Mbat, about 50 ohm at tt, held on after the main opens
+* Sized so that 2.5 mA left at an early opening keeps lx_sw within 0.13 V
+* of vbat; it opens once lx_sw falls to vbat.
+xmbw    lx_sw  gate_weak vbat   vbat sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 nf=8
++       ad=11.6  as=14.5  pd=82.3   ps=102.9
 
 * damper, 1.83 kohm of poly and 115 ohm of switch at tt
 xmdamp  lx_sw  gate_damp damp   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
@@ -91,6 +97,61 @@ xnkc  kick     gate_bat vss  vss  sky130_fd_pr__nfet_01v8 w=20  l=0.15 nf=2
 +     ad=2.9   as=5.8   pd=20.58  ps=41.16
 * 0.2 pF, tuned at tt against the Cgd of Mbat
 xckc  kick     lx_sw    sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ------------------------------------------------------------------------------
+* Weak section control, vbat supply
+* ------------------------------------------------------------------------------
+* gate_weak is pulled low while bat_on is high and pulled up once bat_on is
+* low, the main gate is sensed off and the detector reads lx_sw below vbat.
+* The two paths never act together, and a long keeper holds the 0.15 pF
+* gate in between. Waiting for the main gate lets the weak section carry
+* the main section's gate kick into vbat, which otherwise lifted lx_sw to
+* 1.94 V at zero current (tt).
+xnws  gate_weak bat_on   vss     vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
++     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xpwr1 weak_mid  bat_on   vbat    vbat sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1
++     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpwr2 weak_low  bat_gate_low weak_mid vbat sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpwr3 gate_weak above_logic weak_low vbat sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
++     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpwi  weak_on  gate_weak vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnwi  weak_on  gate_weak vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+xpwk  gate_weak weak_on  vbat    vbat sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1
++     ad=0.122 as=0.122 pd=1.42   ps=1.42
+xnwk  gate_weak weak_on  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
++     ad=0.122 as=0.122 pd=1.42   ps=1.42
+
+* Detector, a common-gate pair biased only while the weak section is on.
+* It trips within a few millivolts of vbat. Its reading counts only once
+* the main gate is sensed off, when lx_sw stands I times the weak
+* section's resistance over vbat; through the end of the drain lx_sw is
+* only a millivolt or two over vbat.
+xpdd  det_gate det_gate  vbat    vbat sky130_fd_pr__pfet_01v8 w=4   l=1   nf=1
++     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xpds  above    det_gate  lx_sw   vbat sky130_fd_pr__pfet_01v8 w=5   l=1   nf=1
++     ad=1.45  as=1.45  pd=10.58  ps=10.58
+* about 10 uA each at tt, matched sinks gated by weak_on
+xndd  det_gate weak_on   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5  nf=1
++     ad=0.122 as=0.122 pd=1.42   ps=1.42
+xnds  above    weak_on   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5  nf=1
++     ad=0.122 as=0.122 pd=1.42   ps=1.42
+* held low while off, since a floating input would bias the buffer
+xnda  above    gate_weak vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++     ad=0.122 as=0.122 pd=1.42   ps=1.42
+
+* The detector swings only from about 0.4 V to 1.3 V, which leaves the
+* reset PMOS half on, so two inverters restore full levels.
+xpab  below    above     vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnab  below    above     vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+xpal  above_logic below  vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnal  above_logic below  vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
 * PV switch driver, vbat supply
@@ -175,5 +236,6 @@ cw_pv_on     pv_on    vss 5f
 cw_gnd_off   gnd_off  vss 5f
 cw_bat_off   bat_off  vss 5f
 cw_damp_off  damp_off vss 5f
+cw_above     above    vss 5f
 
 .ends power_stage

@@ -57,21 +57,26 @@ xp_on      on_p       vss        vbat       vbat sky130_fd_pr__pfet_01v8
 * ------------------------------------------------------------------------------
 * StrongARM, vbat supply
 * ------------------------------------------------------------------------------
-* A weak tail stretches the integration phase to about a nanosecond, so the
-* decision is settled before the cross-coupled pairs regenerate.
+* A 1 um long tail holds the integration phase near a nanosecond, so the
+* decision is settled before the cross-coupled pairs regenerate; at 2 um
+* the sample came 4 to 5 ns after the trigger.
 xm_tail    tail       clk        vss        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The reference side has one input on the rail and one on vbat, each
 * behind a switch on its drain, so the kickback lands on a supply. A held
 * reference behind a switch kept the kick for nanoseconds (0.9 pF moved
 * 5 mV), and gates driven from small inverters took 175 mV of kick at
-* ss_cold. node_p carries an off copy of the idle switch.
+* ss_cold. node_p carries an off copy of the idle switch. The vbat input is
+* 5 % narrower, so a battery drain reads early down to lx_sw about 10 mV
+* under vbat: the weak section of Mbat holds lx_sw only a few millivolts
+* over vbat with 0.2 mA left, while a late opening pulls it tens of
+* millivolts under within the sample's nanosecond.
 xm_in_p    drain_p    lx_sw      tail       vss  sky130_fd_pr__nfet_01v8_lvt
 +          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_in_r    drain_r    rail       tail       vss  sky130_fd_pr__nfet_01v8_lvt
 +          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_in_b    drain_b    vbat       tail       vss  sky130_fd_pr__nfet_01v8_lvt
-+          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
++          w=3.8 l=0.5 ad=1.10 as=1.10 pd=8.18 ps=8.18
 xm_sw_p    node_p     on_p       drain_p    vss  sky130_fd_pr__nfet_01v8
 +          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sw_o    node_p     vss        vss        vss  sky130_fd_pr__nfet_01v8
@@ -97,6 +102,15 @@ xp_pre_on  out_n      clk        vbat       vbat sky130_fd_pr__pfet_01v8
 xp_pre_np  node_p     clk        vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_pre_nn  node_n     clk        vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The branch drains are precharged as well, because lx_sw's edges pump the
+* lx_sw branch's drain above vbat through the input's overlap, and 0.4 V of
+* extra charge there read lx_sw 20 mV low at ff_hot.
+xp_pre_dp  drain_p    clk        vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_pre_dr  drain_r    clk        vbat       vbat sky130_fd_pr__pfet_01v8
++          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_pre_db  drain_b    clk        vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------

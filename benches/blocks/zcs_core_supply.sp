@@ -53,7 +53,6 @@ ccclk  cal_clk     0 10f
 ccsmp  cal_sample  0 10f
 ccbat  cal_battery 0 10f
 
-.ic v(xzcs.stop_q)=0 v(xzcs.xsl.sample)=0 v(xzcs.xsl.clk_q)=0 v(xzcs.xsl.battery)=0
 
 .control
 set num_threads=1
