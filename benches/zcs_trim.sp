@@ -264,7 +264,9 @@ let i_open_ma = abs(run_i[code])*1e3
 if code < 31
   let late = code + 1
   let i_open_late_ma = run_i[late]*1e3
-  let i_open_ma = max(abs(i_open_early_ma), abs(i_open_late_ma))
+  if abs(i_open_late_ma) > i_open_ma
+    let i_open_ma = abs(i_open_late_ma)
+  end
 end
 
 * ==============================================================================

@@ -75,17 +75,19 @@ xng4  gate_gnd gnd_3   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=28
 * skewed toward turning Mbat on, 10 fF on bat_on
 xpb1  bat_1    bat_on  vbat vbat sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 +     ad=0.58  as=0.58  pd=4.58   ps=4.58
-xnb1  bat_1    bat_on  vss  vss  sky130_fd_pr__nfet_01v8 w=3   l=0.15 nf=1
-+     ad=0.87  as=0.87  pd=6.58   ps=6.58
+xnb1  bat_1    bat_on  vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1
++     ad=1.74  as=1.74  pd=12.58  ps=12.58
 xpb2  bat_2    bat_1   vbat vbat sky130_fd_pr__pfet_01v8 w=28  l=0.18 nf=4
 +     ad=4.06  as=6.09  pd=29.16  ps=43.74
 xnb2  bat_2    bat_1   vss  vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 nf=1
 +     ad=1.74  as=1.74  pd=12.58  ps=12.58
-* about 1.6 pF of gate, 200 ps each edge
+* About 1.6 pF of gate. The pull-down is doubled, because at ss_cold Mbat
+* closed 0.7 ns after gnd_off while lx_sw slewed past vbat, which took
+* lx_sw to 1.98 V at the start of every battery drain.
 xpb3  gate_bat bat_2   vbat vbat sky130_fd_pr__pfet_01v8 w=60  l=0.15 nf=6
 +     ad=8.7   as=11.6  pd=63.9   ps=85.1
-xnb3  gate_bat bat_2   vss  vss  sky130_fd_pr__nfet_01v8 w=30  l=0.15 nf=3
-+     ad=5.8   as=5.8   pd=42.3   ps=42.3
+xnb3  gate_bat bat_2   vss  vss  sky130_fd_pr__nfet_01v8 w=60  l=0.15 nf=6
++     ad=8.7   as=11.6  pd=63.9   ps=85.1
 
 * Mbat gate kick cancel
 * Once Mbat is off, its gate still rises by about 0.6 V and lifts lx_sw through
@@ -127,8 +129,7 @@ xnwk  gate_weak weak_on  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 * Detector, a common-gate pair biased only while the weak section is on.
 * It trips within a few millivolts of vbat. Its reading counts only once
 * the main gate is sensed off, when lx_sw stands I times the weak
-* section's resistance over vbat; through the end of the drain lx_sw is
-* only a millivolt or two over vbat.
+* section's resistance over vbat.
 xpdd  det_gate det_gate  vbat    vbat sky130_fd_pr__pfet_01v8 w=4   l=1   nf=1
 +     ad=1.16  as=1.16  pd=8.58   ps=8.58
 xpds  above    det_gate  lx_sw   vbat sky130_fd_pr__pfet_01v8 w=5   l=1   nf=1
@@ -138,6 +139,12 @@ xndd  det_gate weak_on   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5  nf=1
 +     ad=0.122 as=0.122 pd=1.42   ps=1.42
 xnds  above    weak_on   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5  nf=1
 +     ad=0.122 as=0.122 pd=1.42   ps=1.42
+* Held high through the drain, where lx_sw stands only a millivolt or two
+* over vbat and the reading sat near the trip: released with a slow edge
+* it let the weak section open with 0.45 mA left (lx_sw 1.98 V, tt). Once
+* released, the 10 uA sink needs about a nanosecond to read below.
+xpaf  above    bat_1     vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
 * held low while off, since a floating input would bias the buffer
 xnda  above    gate_weak vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 +     ad=0.122 as=0.122 pd=1.42   ps=1.42
