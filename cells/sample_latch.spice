@@ -67,7 +67,7 @@ xm_tail    tail       clk        vss        vss  sky130_fd_pr__nfet_01v8
 * reference behind a switch kept the kick for nanoseconds (0.9 pF moved
 * 5 mV), and gates driven from small inverters took 175 mV of kick at
 * ss_cold. node_p carries an off copy of the idle switch. The vbat input is
-* 5 % narrower, so a battery drain reads early down to lx_sw about 10 mV
+* 10 % narrower, so a battery drain reads early down to lx_sw about 20 mV
 * under vbat: the weak section of Mbat holds lx_sw only a few millivolts
 * over vbat with 0.2 mA left, while a late opening pulls it tens of
 * millivolts under within the sample's nanosecond.
@@ -76,7 +76,7 @@ xm_in_p    drain_p    lx_sw      tail       vss  sky130_fd_pr__nfet_01v8_lvt
 xm_in_r    drain_r    rail       tail       vss  sky130_fd_pr__nfet_01v8_lvt
 +          w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_in_b    drain_b    vbat       tail       vss  sky130_fd_pr__nfet_01v8_lvt
-+          w=3.8 l=0.5 ad=1.10 as=1.10 pd=8.18 ps=8.18
++          w=3.6 l=0.5 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xm_sw_p    node_p     on_p       drain_p    vss  sky130_fd_pr__nfet_01v8
 +          w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_sw_o    node_p     vss        vss        vss  sky130_fd_pr__nfet_01v8

@@ -91,7 +91,7 @@ meas tran smp_end find v(cal_sample) at=45n
 meas tran clk_end find v(cal_clk) at=45n
 let sample_low = (smp_end gt half) | (clk_end lt half)
 
-* battery drain, 15 mV either side of the trip, which is set about 10 mV
+* battery drain, 25 mV either side of the trip, which is set about 20 mV
 * under vbat
 alterparam offset = 0.005
 alterparam mode = 1
@@ -103,7 +103,7 @@ meas tran bat_end find v(cal_battery) at=45n
 let battery_high = smp_end gt half
 let battery_flag = bat_end gt half
 
-alterparam offset = -0.025
+alterparam offset = -0.045
 reset
 save v(cal_clk) v(cal_sample) v(cal_battery)
 tran 0.01n 70n 0 0.05n
