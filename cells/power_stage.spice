@@ -143,7 +143,7 @@ xnds  above    weak_on   vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=5  nf=1
 * over vbat and the reading sat near the trip: released with a slow edge
 * it let the weak section open with 0.45 mA left (lx_sw 1.98 V, tt). Once
 * released, the 10 uA sink needs about a nanosecond to read below.
-xpaf  above    bat_1     vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
+xpaf  above    bat_1     vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
 * held low while off, since a floating input would bias the buffer
 xnda  above    gate_weak vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
