@@ -4,7 +4,7 @@ zcs sample latch block testbench
 * ------------------------------------------------------------------------------
 .include ../../cells/sample_latch.spice
 
-.param offset=0.05 mode=0
+.param offset=0.05 mode=0 twidth=2n
 .csparam vbatc={vbat}
 .csparam vddc={vdd}
 
@@ -13,7 +13,8 @@ zcs sample latch block testbench
 * ==============================================================================
 * lx_sw sits offset above the output in use (below when negative). zen
 * rises at 5 ns and falls at 50 ns. The trigger is a 2 ns pulse at 20 ns,
-* shorter than the packet's, so the sample clock must hold on its own.
+* shorter than the packet's, so the sample clock must hold on its own; a
+* last run sends a 50 ps pulse, which must not start a sample.
 vrail  rail   0 {vdd}
 vbat   vbs    0 {vbat}
 vbm    vbs    vbat 0
@@ -21,7 +22,7 @@ vlx    lx_s   0 {mode > 0.5 ? vbat + offset : vdd + offset}
 rlx    lx_s   lx_sw 50
 clx    lx_sw  0 5p
 vzen   zen_s  0 pwl(0 0 5n 0 5.1n {vbat} 50n {vbat} 50.1n 0)
-vtrig  trig_s 0 pwl(0 0 20n 0 20.1n {vbat} 22n {vbat} 22.1n 0)
+vtrig  trig_s 0 pwl(0 0 20n 0 20.1n {vbat} {20n+twidth} {vbat} {20.1n+twidth} 0)
 vmode  mode_s 0 {vbat*mode}
 rzen   zen_s  zen 1k
 rtrig  trig_s trigger 1k
@@ -55,6 +56,7 @@ let cleared = 0
 let idle_na = 0
 let energy_pj = 0
 let dip_v = 0
+let glitch = 0
 
 * rail drain, lx_sw above the rail
 save v(cal_clk) v(cal_sample) v(cal_battery) v(trigger) i(vbm) v(xsl.clk) v(xsl.out_p) v(xsl.out_n)
@@ -111,6 +113,16 @@ meas tran smp_end find v(cal_sample) at=45n
 meas tran clk_end find v(cal_clk) at=45n
 let battery_low = (smp_end gt half) | (clk_end lt half)
 
+* a 50 ps trigger pulse, as the zcs glue makes when a drain starts
+alterparam twidth = 0.05n
+alterparam mode = 0
+alterparam offset = 0.05
+reset
+save v(cal_clk) v(cal_sample) v(cal_battery)
+tran 0.01n 70n 0 0.05n
+meas tran clk_end find v(cal_clk) at=45n
+let glitch = clk_end gt half
+
 echo "clock_delay_ns = $&clock_delay_ns"
 echo "sample_delay_ns = $&sample_delay_ns"
 echo "sample_lead_ns = $&sample_lead_ns"
@@ -123,6 +135,7 @@ echo "cal_battery = $&battery_flag"
 echo "cal_battery_rail = $&rail_flag"
 echo "clock_held = $&held"
 echo "cleared = $&cleared"
+echo "glitch_sampled = $&glitch"
 echo "idle_na = $&idle_na"
 echo "sample_energy_pj = $&energy_pj"
 .endc
