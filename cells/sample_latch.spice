@@ -16,8 +16,6 @@
 * Sample clock, set by trigger and cleared while zen is low
 * ------------------------------------------------------------------------------
 * Set needs zen high and clear needs zen low, so they never act together.
-* clk_n carries the gates of the keeper and the driver, about 5 fF, and the
-* long keeper cannot move it within a step.
 * The trigger reaches the set device through about 0.7 ns of RC. The zcs
 * glue raises its drain-ran term a gate ahead of clearing its opened term
 * as a drain starts, and the unfiltered latch took that 0.1 ns pulse as a
@@ -33,17 +31,10 @@ xn_set_zen set_mid    zen        vss        vss  sky130_fd_pr__nfet_01v8
 xp_clear   clk_n      zen        vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* keeper, a tenth of the set and clear devices
-xp_keep    clk_n      clk        vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xn_keep    clk_n      clk        vss        vss  sky130_fd_pr__nfet_01v8
-+          w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* clock driver, about 15 fF of StrongARM gates
-xp_clk     clk        clk_n      vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_clk     clk        clk_n      vss        vss  sky130_fd_pr__nfet_01v8
-+          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Storage node, keeper and clock driver. A 5 fF node with a keeper a tenth
+* of the set device fell by itself late in battery drains at ss_cold
+* (load step), so the node holds 50 fF against a 12 um keeper.
+xk_clk     clk_n      clk        vbat vss   gate_keep side=5
 
 * ------------------------------------------------------------------------------
 * Steering mode

@@ -33,6 +33,9 @@ Each note records a design failure met while building the IP: what failed, its c
 | 2.14 | The rail comparator's offset sigma was above 8 mV at ss_cold (8 seeds). | Minimum-size latch pair, preamplifier gain of about 3 at ss_cold. | A larger latch pair, longer cross-coupled devices and 2.5 Mohm loads: sigma about 2.9 mV. |
 | 2.15 | In whole-circuit runs the rail comparator's latch resolved either way when ngspice stepped across its clock edge, so packets went to the wrong output. | A latch that regenerates from a few millivolts at the clock edge settles on either side within one long step. | The decision is made by a continuous two-stage comparator with a resistor tail; the clock only samples its logic level into a master-slave pair whose nodes hold 100 fF behind keepers of under 0.5 uA, so no step of up to 100 ns can carry a node across its trip. |
 
+| 2.16 | The on-time ran 327 to 463 ns at the crossed corners (on_time bench). | The lvt-diode compensation of 2.7 assumed that the MIM capacitor's corner follows the transistors' corner, and the MIM capacitor moves about 15 % each way with the passives corner alone. | The timing capacitor is a pfet in accumulation, which moves about 2 % over the corners, against a plain 0.62 fraction of vctl: 373 to 425 ns at the sign-off and crossed corners. |
+| 2.17 | The rail comparator's block bench set its latch nodes with .ic. | Its falling measure caught the first decision. | The bench starts from its operating point and reads the thresholds after the first decisions. |
+
 ## 3 Zero-current core
 
 | # | Failure | Cause | Fix |
@@ -55,7 +58,7 @@ Each note records a design failure met while building the IP: what failed, its c
 | 4.2 | The whole circuit stepped over logic edges, with 10 ns steps through a packet's end, and the zero-current comparator appeared to trip at 5.8 mA. | ngspice's default charge tolerance (1e-14 C) is larger than a logic node's charge, so truncation error never limits the step there. | The whole-circuit decks set a charge tolerance of 1e-16 C. |
 | 4.3 | With trtol 5 to 7, the Mgnd-seen latch of the sequencer flipped inside one 3 ns step as Mgnd opened, so no battery drain started and lx_sw sat on Mbat's junction at 2.5 V; with the default charge tolerance a whole packet start fell into one 16 ns step (harvest battery window at tt, debug runs). trtol 3 shortened the on-time by 8 % and fired a second packet at once. With trtol 2 and TMAX 200 ns, about one packet start in 16 still fell into a 14 ns step after the slow PV request: a rail drain began with no energize and pulled lx_sw to -0.54 V, or a sample fired inside an energize and opened Mbat with 7.6 mA, driving lx_sw to 2.56 V (220 us rail and battery windows at tt). | Truncation error is estimated from the steps before, so after long steps a node that jumps within one step passes the test, and a latch then settles in either of its states. | The whole-circuit decks run gear, chgtol 1e-16, trtol 2, reltol 2e-3 and TMAX 20 ns. TMAX 20 ns, TMAX 10 ns, trtol 1 and reltol 1e-3 each ran the 220 us rail window with no wrong packet and the same packet times within 0.1 us. A packet then takes about 2600 time points. Latches that hold their state on a weak keeper, as the rail comparator's do, would not depend on the step; the sequencer's, the zero-current core's and the sample latch's are still NAND pairs. |
 | 4.4 | A harvest run with the plan's 5 skipped and 40 measured packets in each window would take over an hour; with 3 and 8 a run took 23 to 29 minutes in the first sign-off run of eight runs at once, and one ss_cold seed ran past the 30-minute time-out there (20 to 27 minutes each in the CI run). The load step's runs at tt, ff_hot and the ss_cold seeds ran past their 30-minute time-out in the first run, and ff_hot and two seeds in the CI run (the ff_hot lower run alone took 41 packets). | About 2600 time points a packet at 15 to 25 ms a point with the settings of 4.3, and eight runs sharing the machine. | Each harvest window skips 3 packets and measures 8, the harvest time-out is 45 minutes, and the load step starts 0.2 mV inside each nominal threshold. The plan's 40 packets and the load-step rows stand in the pending list. |
-| 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers are switched at their top and float while idle. | The decks start those nodes at vss. This mends the benches, not the cell: a small switch that holds the divider at vss while idle would fix it in on_time, and is not built yet. |
+| 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers were switched at their top and floated while idle. | The divider of the on-time one-shot now stands on vss and rests there through its own resistors, so no bench sets it; the blank one-shot is replaced by a ramp in the sequencer. |
 | 4.6 | The enable bench's run with en falling in a drain repeated the previous run. | A vector made after a transient belongs to that run's plot and is gone after the next one, so the fall time was empty. | The times are kept in string variables. |
 
 ## 5 Open failures
@@ -89,3 +92,17 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 6.3 | The blank latch rose only to 0.66 V of a 1 V supply and fell back, so packets ran back to back (harvest, tt). | cal_clk lasts about 4 ns, and a 1 um standard PMOS from vctl gives about 19 uA, which charged the 100 fF node too slowly. | A 4 um set device and a 50 fF node for the vctl latches. |
 | 6.4 | With ngspice's own truncation tolerance (trtol 7) the rail window's packet period at tt was 14.1 to 14.5 us against 15.3 to 15.5 us with trtol 2 and a charge tolerance of 1e-16 C, and its efficiency 1 point lower (cost bench and harvest, tt, debug runs). trtol 2 with ngspice's own charge tolerance gave two samples with no drain. | A looser truncation test shortens the integration of the slow ramps and the inductor current enough to move the energy of a packet by several percent. | trtol 3 with ngspice's own charge tolerance: 15.29 and 15.43 us, within 0.2 % of the tight run, at 3372 iterations a packet. |
 | 6.5 | The packet logs of the harvest windows were written to one file named packets_. | ngspice read `$win.txt` as a variable named win.txt. | The file name is written `packets_{$win}.txt`. |
+| 6.6 | With TMAX 40 ns one energize ran for 12 us with no drain (cost bench, tt, debug run); with TMAX 30 ns one on-time came out 20 ns short. | The one-shot's comparator is biased only while it runs, and a long first step after its start settles it wrongly. | TMAX stays 20 ns. |
+
+## 7 Start-up and convergence
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 7.1 | The operating point failed at ss_cold, with singular matrices at the body nodes of the latch keepers (idle bench). | The 0.42 um by 20 um keepers; 8 um and 12 um converged. | Keepers of 0.42 um by 12 um. |
+| 7.2 | The blank latch and its ramp settled in mid-swing at the operating point, so the first packets ran with no blank and set_n sat at half of vctl (cost bench, tt). | A latch whose clear waits on its own delay ramp has an operating point in mid-swing. | en low clears the blank latch. |
+| 7.3 | At ss_cold the blank latch was left at 0.66 V of 0.95 V when cal_clk ended, and packets ran back to back. | The set was a standard PMOS from vctl, which gives about 4.5 uA/um at ss_cold, and cal_clk lasts a few ns. | The latch stores blank_n and is set by an NMOS whose gate is cal_clk at vbat level. |
+| 7.4 | Enable and load-step runs at ss_cold and ff_hot were voided by "3.99e+231 out of range for ^" at the operating point. | The plain Newton start swung the bodies of res_xhigh_po resistors far enough to overflow the power term of their model. | The benches start the operating point with gmin stepping (noopiter). |
+| 7.5 | The load step at ss_cold was voided by the same error after the start. | A bench switch pulled 10 mA from the rail with a 10 ns edge. | The pull is a current with 100 ns edges. |
+| 7.6 | The stuck-packet start gave no packet at ss_cold. | The operating point with en high landed with the blank latch in mid-swing rather than on the stuck packet. | The nodeset also names the blank latch's cleared state. |
+| 7.7 | The rail steering latch of the first cut had no defined state at the operating point, so every bench set it with .ic. | It had no clear. | en low clears it to rail steering. The lower edge of the load step reaches battery steering with the rail above the band and is then taken to the lower edge by a 10 mA pull for 10 us. |
+
