@@ -16,11 +16,8 @@
 * Sample clock, set by trigger and cleared while zen is low
 * ------------------------------------------------------------------------------
 * Set needs zen high and clear needs zen low, so they never act together.
-* The trigger reaches the set device through about 0.7 ns of RC. The zcs
-* glue raises its drain-ran term a gate ahead of clearing its opened term
-* as a drain starts, and the unfiltered latch took that 0.1 ns pulse as a
-* sample, which ended a battery packet at the start of its drain (harvest,
-* ff_hot, lx_sw 2.13 V).
+* The trigger reaches the set device through about 0.7 ns of RC, so a
+* glitch of 0.1 ns on it cannot start a sample.
 xr_trig    trigger    trig_rc    vss  sky130_fd_pr__res_high_po w=0.35 l=20
 xm_trig_c  vss        trig_rc    vss        vss  sky130_fd_pr__nfet_01v8
 +          w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -49,6 +49,16 @@ Each note records a design failure met while building the IP: what failed, its c
 | 3.7 | The comparator drew 45 uA while idle. | With the tail off, the second-stage pair conducted backwards from stage2. | stage2 is held low while idle. |
 | 3.8 | The battery leg had no second-stage headroom. | An lvt battery pair put its gate at 1.33 V. | Standard-threshold PMOS (8/1) in weak inversion. |
 | 3.9 | Battery drains never ended in the whole circuit (a battery packet at tt drove the inductor current to -25 mA). | The stop latch armed only after the comparator had first reported current above its threshold, which a 9.6 mV signal and an 85 ns comparator never did within a 125 ns drain. | Each leg's lx_sw input is switched off until its drain starts, with the PMOS source on that side held at the output, so the comparator reads current far above its threshold before the drain and has one transition to make, at the zero crossing; the stop latch takes any trip while rail_go or bat_go is high. Battery packets at tt then ended with -0.02 to -0.03 mA at Mbat's opening (harvest battery window, debug run of 40 us). |
+| 3.10 | The held sample reference dipped 10 mV from the StrongARM's kickback, and still 5 mV with 0.9 pF on it (zcs_sample block bench). | A held reference behind a switch keeps the kick for nanoseconds. | The reference inputs sit on the rail and on vbat, selected by switches in their drain branches. |
+| 3.11 | Mode switches at the sources of the sample latch's inputs read 50 mV early. | Charge on the idle input. | Switches on the drains, with an off copy of the idle switch on the lx_sw side. |
+| 3.12 | Edges of lx_sw pumped the lx_sw branch drain of the sample latch to 2.0 V, which read 20 mV low at ff_hot. | Coupling through the input device. | The branch drains are precharged. |
+| 3.13 | With a 2 ns step limit in zcs_trim the StrongARM decided inside one step. | Its regeneration is faster than the step. | zcs_trim runs with a 0.5 ns step limit. |
+| 3.14 | The sample clock latched a 0.1 ns glitch of the first cut's trigger and ended a battery packet at the start of its drain (harvest, ff_hot, lx_sw 2.13 V). | The first cut's trigger raised its drain-ran term a gate ahead of clearing its opened term. | An RC filter of about 0.7 ns on the trigger; the trigger of the new glue is stop and both gates sensed off, with no such race. |
+| 3.15 | The weak section of Mbat opened together with the main section, and the main gate's kick then lifted lx_sw to 1.94 V at zero current (power_stage block bench, tt). | The detector read lx_sw below vbat at the end of the drain. | The weak section's clear waits for the main gate to be sensed off, and the detector output is held high through the drain. |
+| 3.16 | The weak-section detector output swung only from 0.4 V to 1.3 V and left its clear PMOS half on. | A single detector stage. | A two-inverter buffer and a hold-down device while off. |
+| 3.17 | At ss_cold Mbat closed 0.7 ns after gnd_off and lx_sw reached 1.98 V at the drain start. | A weak turn-on pull-down in Mbat's driver. | The pull-down doubled: 1.93 V. |
+| 3.18 | In zcs_trim at ss_cold the drain started before Mgnd was on. | Mgnd's gate takes about 30 ns to rise at ss_cold. | The bench's drain enable rises 100 ns after gnd_on. |
+| 3.19 | The sample clock fell by itself about 3 ns before the zero crossing of battery drains, so cal_clk ended the packet early (load step, ss_cold). | Its 5 fF node and a keeper a tenth of the set device. | The clock latch stores on 50 fF against a 12 um keeper (gate_keep). |
 
 ## 4 Bench and simulator
 
