@@ -76,9 +76,19 @@ xi_batsw bat_on_n  bat_on   vbat vss gate_inv wp=4 wn=2
 * ------------------------------------------------------------------------------
 * Sample trigger
 * ------------------------------------------------------------------------------
-* Both switches are commanded off once stop is set, so the trigger fires
-* when stop is set and both gates read off.
-xg_trig  stop      pair_off bat_off  trigger_n vbat vss gate_nand3
+* A drain has run once either switch's gate was sensed on, and the trigger
+* fires when both gates read off again. The run latch is set by the gate
+* senses themselves, so it rises only after the sense it waits on has
+* fallen, and it is cleared only while zen is low.
+xp_ran_r ran       pair_off vbat     vbat sky130_fd_pr__pfet_01v8 w=1 l=0.15
++        ad=0.29  as=0.29  pd=2.58 ps=2.58
+xp_ran_b ran       bat_off  vbat     vbat sky130_fd_pr__pfet_01v8 w=1 l=0.15
++        ad=0.29  as=0.29  pd=2.58 ps=2.58
+xn_ran   ran       zen_n    vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++        ad=0.29  as=0.29  pd=2.58 ps=2.58
+xk_ran   ran       ran_n    vbat vss gate_keep side=5
+
+xg_trig  ran       pair_off bat_off  trigger_n vbat vss gate_nand3
 xi_trig  trigger_n trigger  vbat vss gate_inv
 
 * ------------------------------------------------------------------------------
