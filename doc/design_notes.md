@@ -58,6 +58,7 @@ Each note records a design failure met while building the IP: what failed, its c
 | 3.16 | The weak-section detector output swung only from 0.4 V to 1.3 V and left its clear PMOS half on. | A single detector stage. | A two-inverter buffer and a hold-down device while off. |
 | 3.17 | At ss_cold Mbat closed 0.7 ns after gnd_off and lx_sw reached 1.98 V at the drain start. | A weak turn-on pull-down in Mbat's driver. | The pull-down doubled: 1.93 V. |
 | 3.18 | In zcs_trim at ss_cold the drain started before Mgnd was on. | Mgnd's gate takes about 30 ns to rise at ss_cold. | The bench's drain enable rises 100 ns after gnd_on. |
+| 3.20 | With the trigger taken from the stop latch, a drain ended by its command rather than by the comparator was never sampled, so the known answer at +0.2 mA read 0 (zcs_trim, tt). | The stop latch is set only by a trip and cleared as the command falls. | The trigger is a run latch, set by either gate's sense reading on and cleared while zen is low, and both senses reading off again. |
 | 3.19 | The sample clock fell by itself about 3 ns before the zero crossing of battery drains, so cal_clk ended the packet early (load step, ss_cold). | Its 5 fF node and a keeper a tenth of the set device. | The clock latch stores on 50 fF against a 12 um keeper (gate_keep). |
 
 ## 4 Bench and simulator
