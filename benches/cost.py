@@ -138,24 +138,27 @@ def cost(log_lines, netlist_lines):
     }
 
 
+def read_run(folder):
+    with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
+        log_lines = handle.readlines()
+    netlist = []
+    for name in ("cells.spice", "run.sp"):
+        with open(os.path.join(folder, name), encoding="utf-8", errors="replace") as handle:
+            netlist += handle.readlines()
+    return log_lines, netlist
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("cost: no run folder given and SIGNOFF_DIR unset", file=sys.stderr)
         return 2
     try:
-        with open(os.path.join(folder, "run.log"), encoding="utf-8", errors="replace") as handle:
-            log_lines = handle.readlines()
-        netlist = []
-        for name in ("cells.spice", "run.sp"):
-            with open(os.path.join(folder, name), encoding="utf-8", errors="replace") as handle:
-                netlist += handle.readlines()
-        figures = cost(log_lines, netlist)
+        figures = cost(*read_run(folder))
     except (OSError, CostError) as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
     return 0
 
 
