@@ -156,7 +156,7 @@ alterparam slope = 0.15e6
 let v_start = vddc + rail_code16_mv/1000 + 0.03
 reset
 alter vlx dc = $&v_start
-tran 0.2n 500n
+tran 0.2n 1000n
 meas tran t_trip when v(trip)=$&half rise=1
 let t_cross = 20e-9 + 0.03/0.15e6
 let rail_delay_ns = (t_trip - t_cross)*1e9
@@ -166,7 +166,7 @@ alterparam slope = 0.073e6
 let v_start = vbatc + bat_code16_mv/1000 + 0.01
 reset
 alter vlx dc = $&v_start
-tran 0.2n 400n
+tran 0.2n 800n
 meas tran t_trip when v(trip)=$&half rise=1
 let t_cross = 20e-9 + 0.01/0.073e6
 let bat_delay_ns = (t_trip - t_cross)*1e9
