@@ -26,13 +26,15 @@ vref   vref_source 0 {setpoint/2}
 rref   vref_source vref 10k
 
 * 1 us pulses, 150 kHz, through 1 kohm
+ven    en_drive 0 {vdd}
+ren    en_drive en 1k
 vclk   clk_drive 0 pulse(0 {vctl_level} 5u 100p 100p 1u 6.6667u)
 rclk   clk_drive clk 1k
 
 * divider current read at the pin
 vrpin  rail rail_pin 0
 
-xrc rail_pin vref vctl 0 clk bat rdy rail_comparator
+xrc rail_pin vref vctl 0 en clk bat rdy rail_comparator
 
 * next gates
 cbat  bat 0 5f
