@@ -28,7 +28,7 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test layout signoff
 
 # whole rail cycle at one corner, recorded in the datasheet
 cycle:

@@ -152,12 +152,11 @@ calibration logic, which is not built yet.
        parked at vbat nothing clamps lx_sw below Mbat's junction near 2.5 V,
        and no bench printed lx_sw during the search.
      - serious
-     - Still open. The case holds: with the battery code searched at tt,
-       lx_sw reached 2.42 V over the trials (zcs_trim). The suggested fix, a
-       weak section of Mbat kept on until lx_sw is below vbat and sampled
-       across, is not built.
-     - Row battery_search_lx_max (zcs_trim) at every corner, in the pending
-       list with its figure.
+     - A weak section of Mbat (80 um of its width) closes with the main
+       section and opens only once the main gate is sensed off and a
+       common-gate detector reads lx_sw below vbat. In the first cut lx_sw
+       reached 2.42 V over the battery search at tt (zcs_trim).
+     - Row battery_search_lx_max (zcs_trim) at every corner.
    * - S2
      - Steering reaches the battery about 130 packets after the rail first
        reaches its set point, so within 64 packets the battery code has not
@@ -292,11 +291,12 @@ row or run that covers it. Figures come from the schematic.
      - Rows wrong_packets_harvest, wrong_packets_loadstep and
        wrong_packets_enable at every corner and seed.
 
-5 Review runs
-=============
+5 Review runs of the first cut
+==============================
 
 Each run below is part of the CI sign-off run of 2026-12-20 on the
-schematic, with both trim codes at 16. The README holds the full figures.
+schematic of the first transistor cut, with both trim codes at 16. The
+README holds the figures of the present cut.
 
 .. list-table::
    :header-rows: 1

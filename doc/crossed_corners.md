@@ -77,7 +77,7 @@ The mended cell times on a pfet in accumulation (2.8 um by 2.72 um, nwell, sourc
 
 Over these ten corners the on-time stays within 373 ns to 425 ns, against the plan's 360 ns to 440 ns.
 
-The change keeps the cell at 20 transistors: the capacitor transistor replaces the lvt diode, and the MIM capacitor is gone. The whole circuit keeps its 569 transistors. The divider grew from 2.0 Mohm to 3.9 Mohm so that the supply current does not rise. On the on_time bench at tt the cell draws 0.150 uA from vctl averaged over one 60 kHz period, the 60 nA bias included, against 0.152 uA before and the plan's 0.3 uW budget. It draws 0.099 uA at ss_cold and 0.243 uA at ff_hot (0.211 uA before), where the comparator's tail follows the higher threshold.
+The change keeps the cell at 20 transistors: the capacitor transistor replaces the lvt diode, and the MIM capacitor is gone. The divider grew from 2.0 Mohm to 3.9 Mohm so that the supply current does not rise. On the on_time bench at tt the cell draws 0.150 uA from vctl averaged over one 60 kHz period, the 60 nA bias included, against 0.152 uA before and the plan's 0.3 uW budget. It draws 0.099 uA at ss_cold and 0.243 uA at ff_hot (0.211 uA before), where the comparator's tail follows the higher threshold.
 
 The divider of the first cut floated while idle, because its diode carried no current, and the whole-circuit fixture had to start its nodes with .ic. Standing on vss, the divider now rests at vss through its resistors and the cell has one operating point. The on_time bench sets no node and reads the threshold at rest before the first start: 0.1 mV at tt and at most 8.8 mV at ff_hot, from the leakage of the open top switch.
 

@@ -91,10 +91,11 @@ The cost of a whole-circuit packet is counted by `make cost`, which runs the rai
 |---|---|---|---|---|---|
 | First cut, as landed | 569 | 2619 | 880 | 10,676 | 6.07 million |
 | Leaner logic with latches that hold their state, first-cut simulator settings | 498 | 2092 | 737 | 8657 | 4.31 million |
-| The same with ngspice's own charge and truncation tolerances | 498 | 873 | 96 | 3727 | 1.86 million |
-| The same with ngspice's own charge tolerance and trtol 3 | 498 | | | 3372 | 1.68 million |
+| The same with ngspice's own charge and truncation tolerances (trtol 7), packet times 7 % off (6.4) | 498 | 873 | 96 | 3727 | 1.86 million |
+| The same with ngspice's own charge tolerance and trtol 3 | 498 | 752 | 126 | 3372 | 1.68 million |
+| This cut: rail switch parked at vbat, leaner sample latch, weak section of Mbat, monotonic trim DAC, on-time and blank of this cut | 513 | 1229 | 187 | 5238 | 2.69 million |
 
-The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet.
+The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut is 2.3 times below the first cut on the same bench and 2.8 times below the review's count, so the aim of a third is not reached. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
