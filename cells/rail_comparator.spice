@@ -115,11 +115,8 @@ xn_sin    sin_n    sample   vss     vss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15
 +         ad=0.487 as=0.487 pd=3.94 ps=3.94
 xc_held   held_n   vss      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Rail steering while en is low and no packet is in flight, so the latch has
-* one operating point and a packet that en leaves running keeps its output.
-xp_clear  held_n   en       clear_mid vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+         ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_clear2 clear_mid clk     vctl    vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* rail steering while en is low, so the latch has one operating point
+xp_clear  held_n   en       vctl    vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +         ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xp_held   held     held_n   vctl    vctl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
