@@ -42,8 +42,8 @@ The table below holds the first review's findings.
        after the level shifters. Each drain is armed before the edge, so the
        shifter delay lies outside the dead time. The rail pair swings between
        0 V and the rail and clamps lx_sw near rail plus one threshold.
-     - Rows lx_sw_max_harvest, lx_sw_min_harvest, lx_sw_max_loadstep and
-       lx_sw_min_loadstep at every corner; harvest prints above_vbat_ns.
+     - Rows lx_sw_max_harvest, lx_sw_low_harvest, lx_sw_max_loadstep and
+       lx_sw_low_loadstep at every corner; harvest prints above_vbat_ns.
    * - R2
      - Mdamp driven from the rail had 0.50 V of gate drive against a 0.81 V
        threshold at ss_cold, so the tank rang for about 18 us and drove lx_sw
@@ -51,7 +51,7 @@ The table below holds the first review's findings.
      - serious
      - Mdamp driven from vbat through its own shifter, in series with a
        res_high_po resistor near 1.9 kohm, closed only after the sample.
-     - Rows ring_after_damp and lx_sw_min_harvest at every corner.
+     - Rows ring_after_damp and lx_sw_low_harvest at every corner.
    * - R3
      - cal_clk marked the drain's end while the sample was valid 10 to 12 ns
        later; a packet-clocked search used the previous packet's sample.
@@ -172,7 +172,7 @@ calibration logic, which is not built yet.
      - A falling en only blocks new packets. The packet latch is reset by en
        only before the packet is armed; Mpv stays closed while en or a packet
        is high.
-     - Rows enable_fall_lx_max, enable_fall_lx_min and enable_fall_finishes
+     - Rows enable_fall_lx_max, enable_lx_low and enable_fall_finishes
        (enable bench, en falling in energize and in a drain).
    * - S4
      - A common-gate comparator takes its legs through the sensed nodes, which

@@ -116,5 +116,7 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 7.4 | Enable and load-step runs at ss_cold and ff_hot were voided by "3.99e+231 out of range for ^" at the operating point. | The plain Newton start swung the bodies of res_xhigh_po resistors far enough to overflow the power term of their model. | The benches start the operating point with gmin stepping (noopiter). |
 | 7.5 | The load step at ss_cold was voided by the same error after the start. | A bench switch pulled 10 mA from the rail with a 10 ns edge. | The pull is a current with 100 ns edges. |
 | 7.6 | The stuck-packet start gave no packet at ss_cold. | The operating point with en high landed with the blank latch in mid-swing rather than on the stuck packet. | The nodeset also names the blank latch's cleared state. |
+| 7.8 | With en falling in energize or in the drain at ff_hot the packet drained but was never sampled (enable, ff_hot). | Not found yet. Clearing the steering latch only between packets, so that en low cannot flip bat_mode inside a packet, left it unchanged (enable at tt, ss_cold and ff_hot, debug run), and that change was not kept. | Open, pending row enable_fall_finishes. |
+| 7.9 | The stuck start landed at ff_hot on a packet whose Mgnd-seen latch was set as well, with the drain commanded and no current, and no packet followed en (enable, ff_hot). | That state is an operating point with en high, and en low keeps a packet that has seen Mgnd by design, so that a packet in flight finishes. | Open, pending row enable_from_stuck: a clear after a drain that never trips is not built. |
 | 7.7 | The rail steering latch of the first cut had no defined state at the operating point, so every bench set it with .ic. | It had no clear. | en low clears it to rail steering. The lower edge of the load step reaches battery steering with the rail above the band and is then taken to the lower edge by a 10 mA pull for 10 us. |
 
