@@ -2,7 +2,7 @@
 
 semsol-boost is a light-harvesting boost converter IP on SKY130 for a wireless sensor chip. It draws 10 to 130 uW from a small photovoltaic cell held near its 0.45 V maximum power point, keeps a 1.0 V sensor rail up and sends the surplus to a 1.8 V battery node. Every packet energizes one off-chip 22 uH inductor for a fixed 400 ns, so the inductor reaches about 8 mA from 0.45 V, and the packet is then drained into the rail or the battery. The PV comparator requests packets while the cell is above its regulation point, so the packet frequency alone tracks the PV power, and every switch is sized for the one packet current. The technique is the fixed-energy packet converter of Damodaran Prabha and Rincón-Mora, "Light-Harvesting CMOS Power-Supply System for 0–10-mW Wireless Microsensors".
 
-Every analog block is hand-written SPICE on the kit's devices. This release is the second transistor cut. Its latches hold their state whatever the simulator's time step, so a whole-circuit packet costs 2.3 times fewer device evaluations than in the first cut, and en low clears every packet that has not reached Mgnd, so no bench sets an internal node. The rail pair's gate is parked at vbat outside a rail drain, the battery drain has a weak section of Mbat that holds lx_sw below its junction, and the harvest now works at every corner. The zero-current comparator and the trim DAC are drawn with klayout.db and pass DRC and LVS; the whole circuit still simulates their schematics. The calibration logic, the real-number model and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
+Every analog block is hand-written SPICE on the kit's devices. This release is the second transistor cut. Its latches are storage nodes with long keepers, set and cleared by devices that are never on together, so they no longer need the first cut's tight simulator tolerances and a whole-circuit packet costs 2.3 times fewer device evaluations than in the first cut, and en low clears every packet that has not reached Mgnd, so no bench sets an internal node. The rail pair's gate is parked at vbat outside a rail drain, the battery drain has a weak section of Mbat that holds lx_sw below its junction, and the harvest now works at every corner. The zero-current comparator and the trim DAC are drawn with klayout.db and pass DRC and LVS; the whole circuit still simulates their schematics. The calibration logic, the real-number model and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
 
 ## 1 Block diagram
 
