@@ -23,7 +23,7 @@ Every analog block is hand-written SPICE on the kit's devices. This release is t
 
 ## 2 Results
 
-Every figure below comes from the schematic netlists, with both trim codes at the reset code 16. The zero-current comparator and the trim DAC are drawn, but the whole-circuit benches still run their schematics (section 2.6). Unless a table says otherwise, a figure comes from the sign-off run of 2026-12-21 (`.ci/run` on a clean clone of this release, which runs `signoff run` on every configuration in signoff/ on 8 cores). Every unmet row stands in signoff/pending with its figure and reason.
+Every figure below comes from the schematic netlists, with both trim codes at the reset code 16. The zero-current comparator and the trim DAC are drawn, but the whole-circuit benches still run their schematics (section 2.6). Unless a table says otherwise, a figure comes from the sign-off run of 2026-12-21 (`.ci/run` on a clean clone of this release, which runs `signoff run` on every configuration in signoff/ on 8 cores); two such runs gave the same figures. Every unmet row stands in signoff/pending with its figure and reason.
 
 ### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
 
@@ -121,7 +121,7 @@ Each block's shortest bench ran once at five crossed corners; doc/crossed_corner
 
 ### 2.8 Run times
 
-The sign-off run took 3033 s of wall time on 8 cores from a clean clone: 2125 s for the harvester's spec check and 900 s for the drawn core's. The table below gives the summed wall time of each bench's runs, with up to eight runs and other work sharing the machine, so it bounds their CPU time from above.
+The last sign-off run (`.ci/run` on a clean clone, 8 cores) took 2834 s of wall time and printed 15,945 s (4.4 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1935 s of it and its planted fault 148 s. The table below gives the summed wall time of each bench's runs in the run before it, with up to eight runs and other work sharing the machine, so it bounds their CPU time from above.
 
 | Bench | Runs | Summed wall time | Mean a run |
 |---|---|---|---|
@@ -133,7 +133,7 @@ The sign-off run took 3033 s of wall time on 8 cores from a clean clone: 2125 s 
 | trim_dac (drawn core) | 23 | 359 s | 16 s |
 | zcs_comparator (drawn core, extracted) | 3 | 2377 s | 792 s |
 
-The total is about 5.2 hours, against the plan's 3 hours for this milestone, so CI fits its 120 minutes on this 8-core machine but not on two cores (pending row ci-time). Four load-step seeds ran their whole 0.4 ms without a steering change (section 2.2) and the extracted comparator bench runs 13 minutes a corner.
+The 4.4 CPU hours stand against the plan's 3 hours for this milestone, so CI fits its 120 minutes on this 8-core machine but not on two cores (pending row ci-time). Four load-step seeds ran their whole 0.4 ms without a steering change (section 2.2) and the extracted comparator bench runs 13 minutes a corner.
 
 ## 3 Tools
 
