@@ -52,8 +52,8 @@ xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 * ------------------------------------------------------------------------------
 * Set by an enabled request once the blank is over and no sample is pending.
 * Cleared by the sample, or by en low while Mgnd has not been on in this
-* packet, so en and power-up clear a packet that never energized and a packet
-* that did runs to its sample.
+* packet, so en low clears a packet that never energized and a packet that
+* did runs to its sample. Nothing clears it at power-up with en high.
 xenb  en      en_n    vctl vss gate_inv wp=0.84 wn=0.42
 xcalb cal_clk cal_n   vctl vss gate_inv wp=0.84 wn=0.42
 xset  en req blank_n cal_n set_n vctl vss seq_nand4
@@ -61,7 +61,8 @@ xset  en req blank_n cal_n set_n vctl vss seq_nand4
 * A standard PMOS gives about 19 uA/um from 1 V, so 4 um sets 50 fF in 1 ns
 xps   rc_clk  set_n   vctl  vctl sky130_fd_pr__pfet_01v8 w=4 l=0.15
 +     ad=1.16  as=1.16  pd=8.58 ps=8.58
-* reset twice the set, since both follow cal_clk for one gate
+* The reset is gated at vbat level and outdrives the set, since both follow
+* cal_clk for one gate.
 xpr1  rc_clk  cal_clk vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xpr2  rc_clk  en_n    pr_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -106,8 +107,8 @@ xbk   blank_n blank   vctl vss gate_keep side=5
 xben  blank_n en      vctl  vctl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 +     ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* 60 nA from ib_blank runs the ramp down by half of vctl in about 500 ns;
-* at least 330 ns with the corners of the capacitor, the bias and the trip.
+* 60 nA from ib_blank runs the ramp down by half of vctl in about 500 ns by
+* hand; the enable bench's shortest idle is 786 ns at ff_hot.
 xnbd  ib_blank ib_blank vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2
 +     ad=0.58  as=0.58  pd=4.58 ps=4.58
 xnbm  ramp_tail ib_blank vss  vss sky130_fd_pr__nfet_01v8 w=2 l=2

@@ -54,7 +54,8 @@ xg_bat   zen_n     mode_n   en_bat   vbat vss gate_nor2
 * ------------------------------------------------------------------------------
 * The comparator holds trip low until its drain starts, so a trip while
 * rail_go or bat_go is high is the zero crossing of this drain. stop is set
-* only while a drain command is high and cleared only while both are low.
+* while a drain command is high and cleared while both are low; as the last
+* command falls, the set device can stay on for one inverter's delay.
 xg_go    rail_go   bat_go   go_n     vbat vss gate_nor2
 xi_go    go_n      go       vbat vss gate_inv
 xg_set   trip      go       stop_set_n vbat vss gate_nand2
