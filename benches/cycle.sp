@@ -16,7 +16,7 @@ semsol-boost whole-cycle harvest bench
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
 
 .control
-save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(cal_clk) v(xdut.bat)
+save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(cal_clk) v(xdut.bat) v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 let half = vbatc/2
 let rload = vddc*vddc/ploadc
 
@@ -30,6 +30,14 @@ delete all
 stop when v(xdut.bat) > $&halfc
 resume
 delete all
+
+* packet log for the wrong-packet count
+set wr_singlescale
+set wr_vecnames
+let energize = v(xdut.gnd_on)/vddc
+let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+let sample = v(cal_clk)/vbatc
+wrdata packets_cycle.txt energize drain sample
 
 meas tran tstart when v(xdut.bat)=$&halfc rise=1
 meas tran tend when v(xdut.bat)=$&halfc rise=2

@@ -120,3 +120,18 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 7.9 | The stuck start landed at ff_hot on a packet whose Mgnd-seen latch was set as well, with the drain commanded and no current, and no packet followed en (enable, ff_hot). | That state is an operating point with en high, and en low keeps a packet that has seen Mgnd by design, so that a packet in flight finishes. | Open, pending row enable_from_stuck: a clear after a drain that never trips is not built. |
 | 7.7 | The rail steering latch of the first cut had no defined state at the operating point, so every bench set it with .ic. | It had no clear. | en low clears it to rail steering. The lower edge of the load step reaches battery steering with the rail above the band and is then taken to the lower edge by a 10 mA pull for 10 us. |
 
+
+## 8 Drawn zero-current core
+
+Each note below comes from the trim_dac and zcs_comparator block benches and from `signoff run signoff/zcs_core.toml`, on the drawn and extracted blocks unless it says otherwise.
+
+| # | Failure | Cause | Fix |
+|---|---|---|---|
+| 8.1 | The binary DAC's step from code 15 to 16 had a sigma of 0.62 LSB and one seed in 20 at -0.32 LSB (trim_dac, tt, schematic). | Code 16 swapped 16 units for 15. | Code 16 is code 15 plus one unit and code 17 is code 16 plus one unit, so the mid-scale steps are monotonic whatever the mismatch: 0.63 to 1.39 LSB over 20 seeds, extracted. |
+| 8.2 | Every DC point of the extracted comparator needed gmin stepping. | The extraction splits every finger into its own device, and floating dummy poly left nodes with no DC path. | Dummies tied to the source of their piece; the split fingers remain (pending row extracted-core). |
+| 8.3 | DRC li.5 failed at the end contacts. | li strips ended at the diffusion edge. | li strips extend 0.1 um past the diffusion. |
+| 8.4 | DRC LU.2 failed on the 21- and 30-finger sinks. | More than 15 um from a tap. | A substrate strip under every long NMOS. |
+| 8.5 | DRC capm.2b and capm.11 failed at the MIM capacitor. | The top-plate landing sat 0.5 um from the bottom plate. | Moved to 1.4 um. |
+| 8.6 | DRC psdm.1 failed between a ptap and a resistor's implant. | No space before the resistor. | 0.6 um of space before each resistor; implant edges snapped to 5 nm. |
+| 8.7 | out and reference carried 122 fF and 141 fF. | The sinks were 40 separate pieces with the second stage at the far end. | The sinks on one interleaved diffusion with the second stage beside them: 46 fF and 54 fF. |
+| 8.8 | The rail delay at tt rose from 146 ns to 188 ns. | The fixed sinks sat away from their switches, and their 22 fF node was charged from the leg at turn-on. | Sinks beside their switches, 11 fF on the node. |
