@@ -111,7 +111,7 @@ xg_dmp packet  cal_n   damp_on vctl vss gate_nand2 wp=0.84 wn=0.64
 * Device under test
 * ==============================================================================
 xps    lx_pv lx_pv lx_sw rail vbat vss gnd_on bat_on damp_on pv_on
-+      gnd_off bat_off damp_off power_stage
++      gnd_off bat_off damp_off cal_clk zen power_stage
 
 xzcs   lx_sw rail vbat vctl vss ib_zcs zen bat_mode rail_go bat_go bat_off
 +      tr4 tr3 tr2 tr1 tr0 tb4 tb3 tb2 tb1 tb0

@@ -45,9 +45,12 @@ xp_pre    ramp start vctl vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * the corners leave room for.
 xp_div    divider start_n vctl    vctl sky130_fd_pr__pfet_01v8 w=1 l=0.15
 +         ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3.9 Mohm in all, 0.26 uA while running
-xr_top    divider level   vss     sky130_fd_pr__res_xhigh_po w=0.35 l=199
-xr_bottom level   vss     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=326
+* Linear high_po, 2.2 Mohm in all, 0.45 uA while running. The xhigh_po
+* body model turns to negative resistance past about 1.4 kV across 200 um,
+* and at ss_cold ngspice once accepted a step into that solution, which
+* held level at -2 kV and Mgnd on for good.
+xr_top    divider level   vss     sky130_fd_pr__res_high_po w=0.35 l=818
+xr_bottom level   vss     vss     sky130_fd_pr__res_high_po w=0.35 l=1348
 
 * ------------------------------------------------------------------------------
 * Comparator, biased only while start is high

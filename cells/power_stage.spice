@@ -6,8 +6,10 @@
 * The two shifters take their input-side supply from rail, because the stage
 * has no vctl port and the host ties vctl to rail.
 
+.include gates.spice
+
 .subckt power_stage pv lx_pv lx_sw rail vbat vss gnd_on bat_on damp_on pv_on
-+ gnd_off bat_off damp_off
++ gnd_off bat_off damp_off cal_clk zen
 
 * ------------------------------------------------------------------------------
 * Power switches
@@ -33,10 +35,24 @@ xmbat   lx_sw  gate_bat  vbat   vbat sky130_fd_pr__pfet_01v8_hvt w=1220 l=0.15 n
 xmbw    lx_sw  gate_weak vbat   vbat sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 nf=8
 +       ad=11.6  as=14.5  pd=82.3   ps=102.9
 
-* damper, 1.83 kohm of poly and 115 ohm of switch at tt
+* Slew capacitor, 3 pF of MIM on lx_sw. With about 3.5 pF of its own,
+* lx_sw rose at 2.3 V/ns when Mgnd opened and stood at 2.1 to 2.5 V for a
+* few hundred picoseconds at ss_cold before the drain switch was on; at
+* about 1.2 V/ns the switch closes first. It also halves the fall after a
+* late opening while the sample decides. It costs about 3 pJ of ring in a
+* battery packet of about 600 pJ.
+xclx1   lx_sw  vss  sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xclx2   lx_sw  vss  sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+
+* Damper, 314 ohm of poly and 115 ohm of switch at tt, well under the
+* tank's 1.9 kohm. The inductor still carries up to 1 mA the wrong way when
+* the damper closes after a late opening (ff_hot, code 16), and that current
+* times the damper's resistance sets how far lx_sw falls under v(pv); 1.83
+* kohm put lx_sw on a junction at -0.3 V. The tank is then overdamped and
+* settles in about L/R, 50 ns.
 xmdamp  lx_sw  gate_damp damp   vss  sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2
 +       ad=1.45  as=2.9   pd=10.58  ps=21.16
-xrdamp  damp   lx_pv     vss         sky130_fd_pr__res_high_po w=0.69 l=2.77
+xrdamp  damp   lx_pv     vss         sky130_fd_pr__res_high_po w=2.85 l=1.5
 
 * ------------------------------------------------------------------------------
 * Ground switch driver, rail supply
@@ -180,10 +196,69 @@ xnp2  gate_pv  pv_1    vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=1
 * ------------------------------------------------------------------------------
 * The gate goes to vbat so that Mdamp conducts with both ends at v(pv).
 xshdm damp_on  damp_high damp_low rail vbat vss level_shifter
-* 20 fF of gate
-xpd1  gate_damp damp_low vbat vbat sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
+
+* Mdamp closes on cal_clk in the vbat domain, since damp_on passes the
+* packet latch and a level shifter and reached the gate 31 ns after a rail
+* opening at ss_cold, a ring's half period, with lx_sw at -0.32 V. A hold
+* while zen is low bridges the gap from cal_clk's fall to damp_on; the
+* gate is one complementary stage, so set, hold and clear never fight.
+*
+* A battery drain also ends once the weak section opens, and Mdamp closes
+* then too: a sample near its decision point took 19.5 ns at ff_hot, and
+* lx_sw fell to -0.14 V meanwhile. The sample has had about 3 ns by then.
+
+* weak section seen on in this packet: set while its gate is low, cleared
+* while zen is low, so set and clear exclude each other. The stored node
+* rests low, so the keeper's output PMOS is on while idle; a node resting
+* high leaked 18 nA through it at ff_hot.
+xpzi  zen_n     zen      vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnzi  zen_n     zen      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+xpws2 seen_w    gate_weak vbat   vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnws2 seen_w    zen_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xkws  seen_w    seen_w_n vbat vss gate_keep side=5
+
+* set_n low on cal_clk, or with the weak section seen and open again
+xpta  set_mid   seen_w   vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xptb  set_mid   gate_weak vbat   vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xptc  set_n     cal_clk  set_mid vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnta  set_n     seen_w   set_nmid vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xntb  set_nmid  gate_weak vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xntc  set_n     cal_clk  vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+
+* hold_n rests low, so its PMOS is 0.18 um long for leakage at ff_hot
+xphi  hold_n    gate_damp vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnhi  hold_n    gate_damp vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+
+* pull-up: set, damp_on, or held while zen is low; 20 fF of gate
+xpmc  gate_damp set_n    vbat    vbat sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 +     ad=0.58  as=0.58  pd=4.58   ps=4.58
-xnd1  gate_damp damp_low vss  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
+xpml  gate_damp damp_low vbat    vbat sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
++     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xpmh1 hold_mid  hold_n   vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xpmh2 gate_damp zen      hold_mid vbat sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* pull-down, the dual
+xnmc  gate_damp set_n    clr_mid1 vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
++     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnml  clr_mid1  damp_low clr_mid2 vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
++     ad=0.58  as=0.58  pd=4.58   ps=4.58
+xnmh  clr_mid2  hold_n   vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnmz  clr_mid2  zen      vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
@@ -243,6 +318,8 @@ cw_pv_on     pv_on    vss 5f
 cw_gnd_off   gnd_off  vss 5f
 cw_bat_off   bat_off  vss 5f
 cw_damp_off  damp_off vss 5f
+cw_cal_clk   cal_clk  vss 5f
+cw_zen       zen      vss 5f
 cw_above     above    vss 5f
 
 .ends power_stage

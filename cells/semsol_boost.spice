@@ -28,7 +28,7 @@ xseq   vctl vbat vss en req bat rdy ton_done ib_otb
 
 * power switches
 xps    pv lx_pv lx_sw rail vbat vss gnd_on bat_on damp_on pv_on
-+      gnd_off bat_off damp_off power_stage
++      gnd_off bat_off damp_off cal_clk zen power_stage
 
 * zero-current core
 xzcs   lx_sw rail vbat vctl vss ib_zcs zen bat_mode rail_go bat_go bat_off

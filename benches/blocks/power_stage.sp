@@ -54,8 +54,13 @@ vgnd    gnd_on_src  0 pwl(0 0 {tgnd_on} 0 {tgnd_on+100p} {vctl_level} {tgnd_off}
 rgnd    gnd_on_src  gnd_on 1k
 vbaton  bat_on_src  0 pwl(0 0 {tbat_on} 0 {tbat_on+100p} {vbat_level} {tbat_off} {vbat_level} {tbat_off+100p} 0)
 rbaton  bat_on_src  bat_on 1k
+* zen high through the packet, cal_clk idle: damp_on alone closes Mdamp
+vzen    zen_src     0 pwl(0 0 40n 0 40.1n {vbat_level} {tdamp_on} {vbat_level} {tdamp_on+100p} 0)
+rzen    zen_src     zen 1k
+vcal    cal_src     0 0
+rcal    cal_src     cal_clk 1k
 
-xstage  pv_pin lx_pv_pin lx_sw_pin rail vbat_pin 0 gnd_on bat_on damp_on pv_on gnd_off bat_off damp_off power_stage
+xstage  pv_pin lx_pv_pin lx_sw_pin rail vbat_pin 0 gnd_on bat_on damp_on pv_on gnd_off bat_off damp_off cal_clk zen power_stage
 
 * sequencer inputs, estimate
 cgnd_off  gnd_off  0 10f

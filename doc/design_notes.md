@@ -12,6 +12,10 @@ Each note records a design failure met while building the IP: what failed, its c
 | 1.4 | lx_sw reached 1.95 V at the end of a battery drain even with no current left. | Mbat's gate keeps rising after it opens and couples into lx_sw through the gate-drain capacitance. | A 0.34 pF MIM capacitor driven in antiphase from Mbat's gate (kick cancel): 1.87 V at tt, 1.93 V at ff_hot. |
 | 1.5 | The stage leaked about 17 uA from vbat at ff_hot. | Mbat as a 2700 um standard PMOS; idle PMOS at L = 0.15 um leak about 6 nA/um at ff_hot. | Mbat in pfet_01v8_hvt (3200 um, 1.19 ohm at tt); idle pull-ups at L = 0.18 um. 11.9 nA at ff_hot. |
 | 1.6 | lx_sw reached Mbat's junction clamp (2.3 V at ss_cold) when bat_on came 800 ps after gnd_off. | lx_sw slews at 1.8 to 2.2 V/ns once Mgnd opens, faster than planned, because the stage puts about 4.3 pF on lx_sw. | The sequencer arms each drain before the edge, so gnd_off crosses two gates to bat_go and rail_go; the path must stay under 400 ps at ss_cold. |
+| 1.7 | After late battery openings lx_sw fell to -0.32 V at tt and -0.41 V at ff_hot (battery window of the cost deck, debug runs). | The inductor still carried 0.4 to 1 mA the wrong way when Mdamp closed, and about 1.95 kohm of damper turned that current into 0.8 to 2 V under v(pv), which the junctions clamped. | Rdamp of 314 ohm (res_high_po, 2.85 um by 1.5 um) with Mdamp's 115 ohm: lowest lx_sw 0.05 V at ff_hot and 0.22 V at tt in the same runs. The tank is overdamped and settles within 200 ns. |
+| 1.8 | After rail drains at ss_cold lx_sw fell to -0.32 V (rail window of the cost deck, debug run). | Mdamp's gate rose 31 ns after the opening, half a ring period, because damp_on passes the packet latch and a level shifter from the 0.95 V rail; the pair's gate kick had also lifted lx_sw to 1.21 V at the opening. | Mdamp closes on cal_clk in the vbat domain and is held while zen is low until damp_on arrives: lowest lx_sw 0.30 V. |
+| 1.9 | lx_sw stood at 2.1 to 2.5 V for a few hundred picoseconds at the start of drains at ss_cold (harvest, 2.46 V in the rail window). | It rose at 2.3 V/ns once Mgnd opened, and the drain switch closed about 1 ns after the rise began. | A 3 pF MIM capacitor on lx_sw halves the slew: 1.80 V at ss_cold (harvest). It adds about 3 pJ of ring to a battery packet. |
+| 1.10 | At ff_hot lx_sw fell to -0.14 V in one battery drain of ten (debug run) and in the harvest's battery window. | One sample sat near its decision point for 19.5 ns, and Mdamp waited for it while the reversed current discharged lx_sw. | Mdamp also closes once the weak section of Mbat opens after a battery drain, about 3 ns after the main section: 1.85 V for vbat less the lowest lx_sw at ff_hot (harvest). |
 
 ## 2 Comparators, one-shot and bias
 
@@ -35,6 +39,7 @@ Each note records a design failure met while building the IP: what failed, its c
 
 | 2.16 | The on-time ran 327 to 463 ns at the crossed corners (on_time bench). | The lvt-diode compensation of 2.7 assumed that the MIM capacitor's corner follows the transistors' corner, and the MIM capacitor moves about 15 % each way with the passives corner alone. | The timing capacitor is a pfet in accumulation, which moves about 2 % over the corners, against a plain 0.62 fraction of vctl: 373 to 425 ns at the sign-off and crossed corners. |
 | 2.17 | The rail comparator's block bench set its latch nodes with .ic. | Its falling measure caught the first decision. | The bench starts from its operating point and reads the thresholds after the first decisions. |
+| 2.18 | An energize at ss_cold never ended, with the on-time threshold node at -2.1 kV (cost bench, ss_cold, debug run). | The res_xhigh_po body model turns to negative resistance past about 1.4 kV across its 200 um, and ngspice accepted a 3.8 ns step at the comparator's trip into that solution. | The divider is linear res_high_po of 2.2 Mohm, 0.45 uA while running: on-time 407 ns at tt, 408 ns at ss_cold and 417 ns at ff_hot (on_time block bench). |
 
 ## 3 Zero-current core
 
@@ -71,6 +76,7 @@ Each note records a design failure met while building the IP: what failed, its c
 | 4.4 | A harvest run with the plan's 5 skipped and 40 measured packets in each window would take over an hour; with 3 and 8 a run took 23 to 29 minutes in the first sign-off run of eight runs at once, and one ss_cold seed ran past the 30-minute time-out there (20 to 27 minutes each in the CI run). The load step's runs at tt, ff_hot and the ss_cold seeds ran past their 30-minute time-out in the first run, and ff_hot and two seeds in the CI run (the ff_hot lower run alone took 41 packets). | About 2600 time points a packet at 15 to 25 ms a point with the settings of 4.3, and eight runs sharing the machine. | Each harvest window skips 3 packets and measures 8, the harvest time-out is 45 minutes, and the load step starts 0.2 mV inside each nominal threshold. The plan's 40 packets and the load-step rows stand in the pending list. |
 | 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers were switched at their top and floated while idle. | The divider of the on-time one-shot now stands on vss and rests there through its own resistors, so no bench sets it; the blank one-shot is replaced by a ramp in the sequencer. |
 | 4.6 | The enable bench's run with en falling in a drain repeated the previous run. | A vector made after a transient belongs to that run's plot and is gone after the next one, so the fall time was empty. | The times are kept in string variables. |
+| 4.7 | In a debug run at ff_hot one battery packet's whole opening (the comparator's trip, both sections of Mbat, Mdamp and the sample clock) fell into one 7.3 ns step, and the sample latch then sat undecided for 55 ns. | Steps of 20 ns through the end of a drain, and a StrongARM whose lx_sw input fell below threshold while it evaluated, so one output stayed near 0.9 V. | Open: no row missed in that run; listed in section 5. |
 
 ## 5 Open failures
 
@@ -79,8 +85,9 @@ Failures met in the sign-off runs of 2026-12-20 (schematic, both trim codes at 1
 | # | Failure | Cause | Status |
 |---|---|---|---|
 | 5.1 | At ff_hot the rail window delivered 21.5 uW to the rail of 55.1 uW drawn from the cell, and the battery drew 1.6 uA while idle, so the harvest windows gave no figure. A 100 us debug run of the rail window at ff_hot showed every packet ending near 0 mA. | Not found yet. | Open. |
-| 5.2 | At ss_cold lx_sw reached 2.16 to 2.52 V in battery drains and fell to -0.21 to -0.53 V after rail drains (harvest, five seeds and the nominal run). | At the reset code 16 the switches open with current left or reversed; once Mbat opens nothing clamps lx_sw below its junction (second review, case S1). | Open: the calibration logic trims both codes (milestone three); the clamp of case S1 is not built. |
-| 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | Not found yet. | Open. |
+| 5.2 | At ss_cold lx_sw reached 2.16 to 2.52 V in battery drains and fell to -0.21 to -0.53 V after rail drains (harvest, five seeds and the nominal run). | The start of each drain, at 2.3 V/ns, and a damper that closed late and through too much resistance. | Mended by notes 1.7 to 1.10 on the nominal runs of harvest at tt, ss_cold and ff_hot; the seeds are run by the sign-off. |
+| 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | The rail pair's gate goes to the rail when the packet is armed, so the lvt pair sits at zero gate drive between the rail and lx_sw through the energize (39 uA at ff_hot, rail_switch block bench). Holding it at vbat until the drain costs about 16 pJ of gate charge a rail packet. | Open, pending row enable_overlap. |
+| 5.5 | The sample latch's StrongARM held one output near 0.9 V for 55 ns when lx_sw fell below its input threshold during evaluation (note 4.7). | The lx_sw side's source node keeps its charge with that input off, and the output on that side cannot fall below it. | Open. |
 | 5.4 | lx_sw reached 1.953 V at tt when Mbat took the first battery drain from a 0.525 V cell (enable, en falling runs). | Not confirmed: that drain starts near 8.9 mA, about 20 % above a packet from 0.45 V, so lx_sw slews faster before Mbat closes. | Open. |
 
 ## 6 Cost of a packet
@@ -93,7 +100,8 @@ The cost of a whole-circuit packet is counted by `make cost`, which runs the rai
 | Leaner logic with latches that hold their state, first-cut simulator settings | 498 | 2092 | 737 | 8657 | 4.31 million |
 | The same with ngspice's own charge and truncation tolerances (trtol 7), packet times 7 % off (6.4) | 498 | 873 | 96 | 3727 | 1.86 million |
 | The same with ngspice's own charge tolerance and trtol 3 | 498 | 752 | 126 | 3372 | 1.68 million |
-| This cut: rail switch parked at vbat, leaner sample latch, weak section of Mbat, monotonic trim DAC, on-time and blank of this cut | 513 | 1229 | 187 | 5238 | 2.69 million |
+| Before the damper changes: rail switch parked at vbat, leaner sample latch, weak section of Mbat, monotonic trim DAC, on-time and blank of this cut | 513 | 1229 | 187 | 5238 | 2.69 million |
+| This cut: damper, slew capacitor, Mdamp's vbat-domain closing and on-time divider of notes 1.7 to 1.10 and 2.18 | 535 | 1198 | 179 | 5025 | 2.69 million |
 
 The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut is 2.3 times below the first cut on the same bench and 2.8 times below the review's count, so the aim of a third is not reached. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
 
