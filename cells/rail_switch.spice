@@ -90,16 +90,4 @@ xpsb    shift_b  shift_a    vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
 +       ad=0.145 as=0.145  pd=1.58   ps=1.58
 xoff    shift_b  pair_off   vbat vss  gate_inv wp=2 wn=1
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_vbat      vbat      vss 20f
-cw_lx_sw     lx_sw     vss 100f
-cw_rail      rail      vss 100f
-cw_gate_pair gate_pair vss 200f
-cw_pair_on   pair_on   vss 5f
-cw_arm_rail  arm_rail  vss 10f
-cw_pair_off  pair_off  vss 10f
-cw_up_gate   up_gate   vss 10f
-
 .ends rail_switch

@@ -141,18 +141,4 @@ xn_bat_c   cal_battery clk_n     vss        vss  sky130_fd_pr__nfet_01v8
 xn_bat_m   cal_battery mode_n    vss        vss  sky130_fd_pr__nfet_01v8
 +          w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_vbat        vbat        vss 10f
-cw_lx_sw       lx_sw       vss 10f
-cw_rail        rail        vss 10f
-cw_zen         zen         vss 5f
-cw_bat_mode    bat_mode    vss 5f
-cw_trigger     trigger     vss 5f
-cw_clk_n       clk_n       vss 2f
-cw_cal_clk     cal_clk     vss 10f
-cw_cal_sample  cal_sample  vss 10f
-cw_cal_battery cal_battery vss 10f
-
 .ends sample_latch

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# zcs_core.py  Drawn trim DAC and zero-current comparator
+# zcs_core.py  Drawn cells of the zero-current core
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -453,5 +453,321 @@ CELLS = {
                                 RAIL_LEG + SINKS + SECOND_STAGE + BATTERY_LEG),
 }
 
+
+# ==============================================================================
+# Rail switch and sample latch
+# ==============================================================================
+LAYERS.update({"met4_label": (71, 5), "met4_pin": (71, 16)})
+
+PAIR_ROWS = 3        # rows of the rail pair, fingers split evenly
+PAIR_GAP = 2.31      # diffusion to diffusion across a gate strap and tap
+PAIR_PITCH_M3 = 6.4  # metal3 stripe pitch over the pair
+PAIR_STRIPE = 5.4    # metal3 stripe width over the pair
+BAR = 3.0            # metal3 bar width of lx_sw and rail
+
+
+def via_array(cell, layer, x1, y1, x2, y2, size, pitch, margin):
+    """Fills a box, less its margin, with square vias at one pitch."""
+    across = int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1
+    up = int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1
+    if across < 1 or up < 1:
+        raise SystemExit(f"no room for {layer} in {x1:.2f},{y1:.2f} {x2:.2f},{y2:.2f}")
+    sx = (x1 + x2) / 2 - (across - 1) * pitch / 2
+    sy = (y1 + y2) / 2 - (up - 1) * pitch / 2
+    for i in range(across):
+        for j in range(up):
+            cell.square(layer, sx + i * pitch, sy + j * pitch, size)
+
+
+def label(cell, layer, net, x1, y1, x2, y2):
+    """Port label and pin shape on a metal box already drawn."""
+    text = db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
+    cell.cell.shapes(cell.layout.layer(*LAYERS[layer + "_label"])).insert(text)
+    cell.box(layer + "_pin", x1, y1, x2, y2)
+
+
+def draw_narrow_resistor(cell, x0, w, l, nets):
+    """Draws res_high_po of 0.35 um, one contact slot and mcon row a head."""
+    head = 2.08
+    end = x0 + 2 * head + l
+    half = w / 2
+    cell.box("poly", x0, -half, end, half)
+    cell.box("polyres", x0 + head, -half, end - head, half)
+    cell.box("npc", x0 - 0.095, -0.44, end + 0.095, 0.44)
+    cell.box("rpm", x0 - 0.2, -0.635, end + 0.2, 0.635)
+    cell.box("psdm", x0 - 0.33, -0.76, end + 0.33, 0.76)
+    for start, net in ((x0, nets[0]), (end - head, nets[1])):
+        cell.box("licon", start + 0.08, -0.095, start + 2.08, 0.095)
+        cell.box("li", start, -half, start + 2.16, half)
+        for i in range(5):
+            cell.square("mcon", start + 0.3 + i * 0.36, 0, 0.17)
+        cell.box("met1", start + 0.03, -half, start + 2.13, half)
+        cell.pad(start + 1.04, 0, net)
+    return end + 0.33
+
+
+def place_row(cell, devices, order, x):
+    """Places devices left to right at x, with the entries of draw_cell.
+
+    An entry name@3 is one finger of name with dummy gates, name@0-9 ten;
+    a trailing ~ turns a resistor end for end. Returns the next free x.
+    """
+    named = {e.rstrip("~").split("@")[0] for e in order}
+    missing = named - set(devices)
+    if missing:
+        raise SystemExit(f"no such devices {sorted(missing)}")
+    order = list(order) + [d for d in devices if d not in named]
+    well = False
+    for entry in order:
+        flipped = entry.endswith("~")
+        device, _, piece = entry.rstrip("~").partition("@")
+        _, model, nets, size = devices[device]
+        kind = model.replace("sky130_fd_pr__", "")
+        if well and kind.startswith("pfet"):
+            x += WELL_GAP - GAP
+        well = kind.startswith("pfet")
+        if kind.startswith(("nfet", "pfet")):
+            nf = int(size.get("nf", 1))
+            if piece:
+                count = finger_count(entry)
+                x = draw_mos(cell, x, kind, size["w"] / nf * count, size["l"],
+                             count, nets, dummies=True)
+            else:
+                x = draw_mos(cell, x, kind, size["w"], size["l"], nf, nets)
+        elif kind.startswith("res_high_po"):
+            ends = nets[1::-1] if flipped else nets[:2]
+            x += 0.6                   # psdm spacing to a tap before it
+            draw = draw_narrow_resistor if size["w"] < 0.69 else draw_resistor
+            x = draw(cell, x, size["w"], size["l"], ends)
+        elif kind.startswith("cap_mim"):
+            x = draw_capacitor(cell, x, size["w"], size["l"], nets)
+        else:
+            raise SystemExit(f"cannot draw {model}")
+        x += GAP
+    return x
+
+
+def route_channel(cell, ports, floor, reach, last, last_width):
+    """One metal3 track a net above the row; the last net's track is a bar.
+
+    reach maps a net to an x that its track must also cover, where a trunk
+    from outside the channel lands on it. Returns the track of every net.
+    """
+    nets = sorted({p[2] for p in cell.pins} - {last},
+                  key=lambda n: min(p[0] for p in cell.pins if p[2] == n))
+    track = {net: floor + i * TRACK_PITCH for i, net in enumerate(nets)}
+    track[last] = floor + len(nets) * TRACK_PITCH + last_width / 2 + 0.2
+    box = cell.bbox()
+    for px, py, net in cell.pins:
+        cell.box("met2", px - STRAP / 2, py - 0.16, px + STRAP / 2, track[net] + 0.2)
+        cell.square("via2", px, track[net], 0.2)
+    for net, y in track.items():
+        xs = [p[0] for p in cell.pins if p[2] == net] + [reach.get(net, None)]
+        xs = [x for x in xs if x is not None]
+        half = last_width / 2 if net == last else TRACK / 2
+        left, right = min(xs) - 0.17, max(max(xs) + 0.17, min(xs) + 0.63)
+        if net == last:
+            left, right = min(left, box.left), max(right, box.right)
+        cell.box("met3", left, y - half, right, y + half)
+        if net in ports:
+            label(cell, "met3", net, left, y - half, left + 0.34, y + half)
+    return track
+
+
+def draw_pair(cell, x0, y0, pair, lower):
+    """Draws a back-to-back PMOS pair as rows of shared diffusion.
+
+    Columns run drain a, source, drain b, source, so each source column
+    joins one finger of each device and carries the pair's current across
+    without metal. Drains rise on metal1 into metal2 stripes along each row
+    and from there into interleaved metal3 stripes, which end on a bar of
+    their net above (device a) or below (device b) the rows. Returns the
+    right edge of the stripes and the lower edge of the upper bar.
+    """
+    (name_a, model, nets_a, size_a), (name_b, model_b, nets_b, size_b) = pair
+    drain_a, gate, source, body = nets_a
+    drain_b = nets_b[0]
+    fingers = int(size_a["nf"])
+    if (model != model_b or nets_b[1:] != nets_a[1:] or source != body
+            or size_a["w"] != size_b["w"] or size_a["l"] != size_b["l"]
+            or int(size_b["nf"]) != fingers
+            or (2 * fingers) % (4 * PAIR_ROWS)):
+        raise SystemExit(f"cannot draw {name_a} and {name_b} as one pair")
+    per_row = 2 * fingers // PAIR_ROWS
+    finger = size_a["w"] / fingers
+    length = size_a["l"]
+    pitch = length + SD
+    width = per_row * pitch + SD
+    nets = {0: drain_a, 2: drain_b}
+
+    # gate trunk on the left, source trunk on the right, both metal2
+    gate_x = x0 - 1.0
+    source_x = x0 + width + 1.2
+    rows = [y0 + r * (finger + PAIR_GAP) for r in range(PAIR_ROWS)]
+    high = rows[-1] + finger + PAIR_GAP - 0.25
+
+    for y in rows:
+        top = y + finger
+        cell.box("diff", x0, y, x0 + width, top)
+        cell.box("psdm", x0 - 0.125, y - 0.125, x0 + width + 0.125, top + 0.125)
+        if model.endswith("_lvt"):
+            cell.box("lvtn", x0 - 0.18, y - 0.18, x0 + width + 0.18, top + 0.18)
+
+        # gates, barred and contacted along both ends
+        for f in range(per_row):
+            px = x0 + f * pitch + SD
+            cell.box("poly", px, y - 0.25, px + length, top + 0.25)
+        for bar in (y - 0.65, top + 0.25):
+            cell.box("poly", x0 - 0.5, bar, x0 + width - SD, bar + 0.4)
+            cell.box("npc", x0 - 0.5, bar + 0.015, x0 + width - SD, bar + 0.385)
+            cell.box("li", x0 - 0.5, bar + 0.035, x0 + width - SD, bar + 0.365)
+            for f in range(per_row):
+                cx = x0 + f * pitch + SD + length / 2
+                cell.square("licon", cx, bar + 0.2, 0.17)
+                if f % 2 == 0:
+                    cell.square("mcon", cx, bar + 0.2, 0.17)
+
+        # columns, li and metal1 along the whole finger
+        for c in range(per_row + 1):
+            cx = x0 + c * pitch
+            cell.contact_column(cx + 0.06, cx + 0.23, y + 0.06, top - 0.06)
+            cell.box("li", cx + 0.06, y + 0.06, cx + 0.23, top - 0.06)
+            via_array(cell, "mcon", cx + 0.06, y + 0.06, cx + 0.23, top - 0.06,
+                      0.17, 0.36, 0.0)
+            cell.box("met1", cx, y + 0.03, cx + SD, top - 0.03)
+
+        # metal2 stripes: drain a low, source in the middle, drain b high
+        stripes = {drain_a: (y + 0.15, y + finger / 2 - 0.55),
+                   source: (y + finger / 2 - 0.2, y + finger / 2 + 0.2),
+                   drain_b: (y + finger / 2 + 0.55, top - 0.15)}
+        for net, (s1, s2) in stripes.items():
+            right = source_x + 0.2 if net == source else x0 + width + 0.3
+            cell.box("met2", x0 - 0.1 if net != source else x0 + pitch - 0.1,
+                     s1, right, s2)
+        for c in range(per_row + 1):
+            net = nets.get(c % 4, source)
+            s1, s2 = stripes[net]
+            cx = x0 + c * pitch + SD / 2
+            via_array(cell, "via1", cx - 0.1, s1, cx + 0.1, s2, 0.15, 0.32, 0.0)
+
+    # gate straps over each pair of bars, metal1 and metal2, to the trunk
+    straps = [(rows[0] - 0.65, rows[0] - 0.25)]
+    straps += [(y + finger + 0.25, y + finger + PAIR_GAP - 0.25) for y in rows[:-1]]
+    straps += [(rows[-1] + finger + 0.25, rows[-1] + finger + 0.65)]
+    for s1, s2 in straps:
+        cell.box("met1", gate_x - 0.2, s1, x0 + width + 0.3, s2)
+        cell.box("met2", gate_x - 0.2, s1, x0 + width + 0.3, s2)
+        via_array(cell, "via1", gate_x, s1, x0 + width, s2, 0.15, 0.32, 0.085)
+    cell.box("met2", gate_x - 0.2, straps[0][0], gate_x + 0.2, straps[-1][1])
+
+    # well taps between the rows and outside them, tied to the source trunk
+    taps = [rows[0] - 1.36] + [y + finger + 0.95 for y in rows]
+    for t in taps:
+        cell.box("tap", x0, t, source_x + 0.3, t + 0.41)
+        cell.box("nsdm", x0 - 0.125, t - 0.125, source_x + 0.425, t + 0.535)
+        cell.box("li", x0, t + 0.12, source_x + 0.3, t + 0.29)
+        for i in range(int((source_x + 0.1 - x0) / 0.34)):
+            cell.square("licon", x0 + 0.25 + i * 0.34, t + 0.205, 0.17)
+        cell.square("mcon", source_x, t + 0.205, 0.17)
+        cell.box("met1", source_x - 0.16, t + 0.04, source_x + 0.16, t + 0.37)
+        cell.square("via1", source_x, t + 0.205, 0.15)
+    cell.box("met2", source_x - 0.2, taps[0], source_x + 0.2, taps[-1] + 0.41)
+    cell.box("nwell", x0 - 0.6, taps[0] - 0.3, source_x + 0.6, taps[-1] + 0.71)
+
+    # metal3 stripes, drain a rising to the upper bar, drain b to the lower
+    left, right = x0 - 0.1, x0 + width + 0.3
+    count = int((right - left + PAIR_PITCH_M3 - PAIR_STRIPE) / PAIR_PITCH_M3)
+    start = (left + right) / 2 - (count * PAIR_PITCH_M3 - (PAIR_PITCH_M3 - PAIR_STRIPE)) / 2
+    upper = high + 0.6
+    for k in range(count):
+        sx = start + k * PAIR_PITCH_M3
+        net = drain_a if k % 2 == 0 else drain_b
+        y1, y2 = (rows[0], upper) if net == drain_a else (lower, rows[-1] + finger)
+        cell.box("met3", sx, y1, sx + PAIR_STRIPE, y2)
+        for y in rows:
+            s1, s2 = (y + 0.15, y + finger / 2 - 0.55) if net == drain_a else \
+                     (y + finger / 2 + 0.55, y + finger - 0.15)
+            via_array(cell, "via2", max(sx, left), s1, min(sx + PAIR_STRIPE, right), s2,
+                      0.2, 0.4, 0.1)
+    return start + count * PAIR_PITCH_M3 - (PAIR_PITCH_M3 - PAIR_STRIPE), upper
+
+
+def draw_rail_switch(layout):
+    """Driver row with its channel below, the rail pair above on the rail bar."""
+    name = "rail_switch"
+    sources = [ROOT / "cells" / "gates.spice", ROOT / "cells" / "rail_switch.spice"]
+    subcircuits = read_subcircuits(sources)
+    ports = subcircuits[name][0]
+    devices = {d[0]: d for d in flatten(subcircuits, name)}
+    pair = [devices.pop(n) for n in ("xmr1", "xmr2") if n in devices]
+    if len(pair) != 2:
+        raise SystemExit(f"{name}: no rail pair xmr1, xmr2")
+    gate, rail, lx = pair[0][2][1], pair[1][2][0], pair[0][2][0]
+
+    # driver devices, the output stage first, next to the gate trunk
+    cell = Cell(layout, name)
+    x0 = 2.0
+    place_row(cell, devices, ["xmpu", "xmpd", "xmpk", "xmpf"], x0)
+
+    # channel, rail last as the wide bar the pair stands on
+    floor = cell.bbox().top + 1.0
+    track = route_channel(cell, ports, floor, {gate: x0 - 1.0}, rail, BAR)
+
+    # pair above the rail bar, gate trunk down to the gate track
+    y0 = track[rail] + BAR / 2 + 3.0
+    right, upper = draw_pair(cell, x0, y0, pair, track[rail])
+    cell.box("met2", x0 - 1.2, track[gate] - 0.2, x0 - 0.8, y0)
+    cell.square("via2", x0 - 1.0, track[gate], 0.2)
+
+    # both bars across the whole cell, lx_sw over the pair
+    box = cell.bbox()
+    cell.box("met3", box.left, track[rail] - BAR / 2, box.right, track[rail] + BAR / 2)
+    cell.box("met3", box.left, upper, box.right, upper + BAR)
+    label(cell, "met3", lx, box.left, upper, box.left + 1.0, upper + BAR)
+    return cell
+
+
+# StrongARM halves mirror about the tail, inputs beside it with dummy gates.
+SAMPLE_ORDER = [
+    "xr_trig", "xm_trig_c", "xn_set", "xn_set_zen", "xp_clear",
+    "xk_clk_xpo", "xk_clk_xno", "xk_clk_xpk", "xk_clk_xnk", "xk_clk_xc",
+    "xp_mode", "xn_mode", "xp_mode_b", "xn_mode_b", "xp_on",
+    "xp_pre_db", "xp_pre_dr", "xp_pre_nn", "xp_pre_on", "xp_latch_n",
+    "xp_latch_p", "xp_pre_op", "xp_pre_np", "xp_pre_dp",
+    "xm_sw_b", "xm_sw_r", "xm_latch_n", "xm_in_b@0", "xm_in_r@0",
+    "xm_tail", "xm_in_p@0", "xm_latch_p", "xm_sw_p", "xm_sw_o",
+]
+
+
+def draw_sample_latch(layout):
+    """One row with its channel above, vbat and vss the outer tracks."""
+    name = "sample_latch"
+    sources = [ROOT / "cells" / "gates.spice", ROOT / "cells" / "sample_latch.spice"]
+    subcircuits = read_subcircuits(sources)
+    ports = subcircuits[name][0]
+    devices = {d[0]: d for d in flatten(subcircuits, name)}
+    cell = Cell(layout, name)
+    place_row(cell, devices, SAMPLE_ORDER, 0.0)
+    route_channel(cell, ports, cell.bbox().top + 1.0, {}, "vbat", 1.0)
+    return cell
+
+
+DRAWN = {"rail_switch": draw_rail_switch, "sample_latch": draw_sample_latch}
+
+
+def write_drawn(folder, names):
+    """Writes the rail switch and the sample latch."""
+    for name, draw in DRAWN.items():
+        if names and name not in names:
+            continue
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        layout.write(str(Path(folder) / f"{name}.gds"))
+
+
+
 if __name__ == "__main__":
     main(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2:])
+    write_drawn(sys.argv[1] if len(sys.argv) > 1 else "build/gds", sys.argv[2:])
