@@ -547,15 +547,27 @@ def place_row(cell, devices, order, x):
     return x
 
 
-def route_channel(cell, ports, floor, reach, last, last_width):
+def route_channel(cell, ports, floor, reach, last, last_width, first=()):
     """One metal3 track a net above the row; the last net's track is a bar.
 
     reach maps a net to an x that its track must also cover, where a trunk
-    from outside the channel lands on it. Returns the track of every net.
+    from outside the channel lands on it. The nets in first take the lowest
+    tracks in their order, so that paired nets get straps of equal length;
+    a tuple there puts nets whose pins do not overlap on one track.
+    Returns the track of every net.
     """
-    nets = sorted({p[2] for p in cell.pins} - {last},
+    shared = [(n,) if isinstance(n, str) else tuple(n) for n in first]
+    placed = {net for group in shared for net in group}
+    rest = sorted({p[2] for p in cell.pins} - {last} - placed,
                   key=lambda n: min(p[0] for p in cell.pins if p[2] == n))
-    track = {net: floor + i * TRACK_PITCH for i, net in enumerate(nets)}
+    nets = shared + [(n,) for n in rest]
+    track = {net: floor + i * TRACK_PITCH
+             for i, group in enumerate(nets) for net in group if net}
+    for group in shared:
+        spans = sorted((min(p[0] for p in cell.pins if p[2] == n),
+                        max(p[0] for p in cell.pins if p[2] == n)) for n in group if n)
+        if any(b[0] - a[1] < 1.0 for a, b in zip(spans, spans[1:])):
+            raise SystemExit(f"nets {group} overlap on one track")
     track[last] = floor + len(nets) * TRACK_PITCH + last_width / 2 + 0.2
     box = cell.bbox()
     for px, py, net in cell.pins:
@@ -727,16 +739,29 @@ def draw_rail_switch(layout):
     return cell
 
 
-# StrongARM halves mirror about the tail, inputs beside it with dummy gates.
+# The clock driver stands next to the StrongARM. Its lx_sw and vbat halves
+# mirror about the tail, input, latch, switch, idle switch, precharge and
+# output load at equal distances, because the battery drain's trip moved
+# by more than 25 mV for 2 fF more on one output. The rail input and its
+# precharge sit at the right end, and the record logic after them.
 SAMPLE_ORDER = [
     "xr_trig", "xm_trig_c", "xn_set", "xn_set_zen", "xp_clear",
-    "xk_clk_xpo", "xk_clk_xno", "xk_clk_xpk", "xk_clk_xnk", "xk_clk_xc",
-    "xp_mode", "xn_mode", "xp_mode_b", "xn_mode_b", "xp_on",
-    "xp_pre_db", "xp_pre_dr", "xp_pre_nn", "xp_pre_on", "xp_latch_n",
-    "xp_latch_p", "xp_pre_op", "xp_pre_np", "xp_pre_dp",
-    "xm_sw_b", "xm_sw_r", "xm_latch_n", "xm_in_b@0", "xm_in_r@0",
-    "xm_tail", "xm_in_p@0", "xm_latch_p", "xm_sw_p", "xm_sw_o",
+    "xk_clk_xc", "xk_clk_xpk", "xk_clk_xnk", "xp_mode", "xn_mode",
+    "xp_mode_b", "xn_mode_b", "xp_on", "xk_clk_xpo", "xk_clk_xno",
+    "xn_clk_p", "xp_clk_p", "xp_pre_dp", "xp_pre_np", "xp_pre_op",
+    "xm_sw_o", "xm_sw_p", "xm_latch_p", "xp_latch_p", "xm_in_p@0",
+    "xm_tail",
+    "xm_in_b@0", "xp_latch_n", "xm_latch_n", "xm_sw_b", "xm_sw_r",
+    "xp_pre_on", "xp_pre_nn", "xp_pre_db", "xp_sample", "xn_sample",
+    "xp_pre_dr", "xm_in_r@0",
 ]
+
+# The clock takes the lowest track, away from the StrongARM's nodes. The
+# nodes of the two halves share a track, one half each, and the crossed
+# outputs lie side by side, with empty tracks between the groups, because
+# 1 fF more on one output moves the battery drain's trip by 15 mV.
+SAMPLE_TRACKS = ["clk", "", "", ("drain_p", "drain_b"), "", ("node_p", "node_n"),
+                 "", "", "out_p", "out_n", "", "", "drain_r", "tail"]
 
 
 def draw_sample_latch(layout):
@@ -748,7 +773,8 @@ def draw_sample_latch(layout):
     devices = {d[0]: d for d in flatten(subcircuits, name)}
     cell = Cell(layout, name)
     place_row(cell, devices, SAMPLE_ORDER, 0.0)
-    route_channel(cell, ports, cell.bbox().top + 1.0, {}, "vbat", 1.0)
+    route_channel(cell, ports, cell.bbox().top + 1.0, {}, "vbat", 1.0,
+                  SAMPLE_TRACKS)
     return cell
 
 
