@@ -464,6 +464,12 @@ PAIR_GAP = 2.31      # diffusion to diffusion across a gate strap and tap
 PAIR_PITCH_M3 = 6.4  # metal3 stripe pitch over the pair
 PAIR_STRIPE = 5.4    # metal3 stripe width over the pair
 BAR = 3.0            # metal3 bar width of lx_sw and rail
+TRUNK = 2.0          # metal2 gate trunk of the pair, less 0.4 um
+
+# The gate sense of the rail switch takes the lowest tracks: its skewed
+# inverter pulls down through 0.42 um by 1 um, and 15 fF of channel wire
+# on its output doubled the delay to pair_off.
+SENSE_TRACKS = ["sense_low", "sense_high", "shift_a", "shift_b", "pair_off"]
 
 
 def via_array(cell, layer, x1, y1, x2, y2, size, pitch, margin):
@@ -667,10 +673,10 @@ def draw_pair(cell, x0, y0, pair, lower):
     straps += [(y + finger + 0.25, y + finger + PAIR_GAP - 0.25) for y in rows[:-1]]
     straps += [(rows[-1] + finger + 0.25, rows[-1] + finger + 0.65)]
     for s1, s2 in straps:
-        cell.box("met1", gate_x - 0.2, s1, x0 + width + 0.3, s2)
-        cell.box("met2", gate_x - 0.2, s1, x0 + width + 0.3, s2)
-        via_array(cell, "via1", gate_x, s1, x0 + width, s2, 0.15, 0.32, 0.085)
-    cell.box("met2", gate_x - 0.2, straps[0][0], gate_x + 0.2, straps[-1][1])
+        cell.box("met1", gate_x - TRUNK, s1, x0 + width + 0.3, s2)
+        cell.box("met2", gate_x - TRUNK, s1, x0 + width + 0.3, s2)
+        via_array(cell, "via1", gate_x - TRUNK, s1, x0 + width, s2, 0.15, 0.32, 0.085)
+    cell.box("met2", gate_x - TRUNK, straps[0][0], gate_x + 0.2, straps[-1][1])
 
     # well taps between the rows and outside them, tied to the source trunk
     taps = [rows[0] - 1.36] + [y + finger + 0.95 for y in rows]
@@ -718,18 +724,20 @@ def draw_rail_switch(layout):
 
     # driver devices, the output stage first, next to the gate trunk
     cell = Cell(layout, name)
-    x0 = 2.0
+    x0 = 1.0 + TRUNK
     place_row(cell, devices, ["xmpu", "xmpd", "xmpk", "xmpf"], x0)
 
     # channel, rail last as the wide bar the pair stands on
     floor = cell.bbox().top + 1.0
-    track = route_channel(cell, ports, floor, {gate: x0 - 1.0}, rail, BAR)
+    track = route_channel(cell, ports, floor, {gate: x0 - 1.0 - TRUNK}, rail, BAR,
+                          SENSE_TRACKS)
 
     # pair above the rail bar, gate trunk down to the gate track
     y0 = track[rail] + BAR / 2 + 3.0
     right, upper = draw_pair(cell, x0, y0, pair, track[rail])
-    cell.box("met2", x0 - 1.2, track[gate] - 0.2, x0 - 0.8, y0)
-    cell.square("via2", x0 - 1.0, track[gate], 0.2)
+    cell.box("met2", x0 - 1.0 - TRUNK, track[gate] - 0.2, x0 - 0.8, y0)
+    via_array(cell, "via2", x0 - 1.0 - TRUNK, track[gate] - TRACK / 2, x0 - 0.8,
+              track[gate] + TRACK / 2, 0.2, 0.4, 0.07)
 
     # both bars across the whole cell, lx_sw over the pair
     box = cell.bbox()
