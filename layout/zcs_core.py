@@ -751,10 +751,12 @@ def draw_rail_switch(layout):
 # mirror about the tail, input, latch, switch, idle switch, precharge and
 # output load at equal distances, because the battery drain's trip moved
 # by more than 25 mV for 2 fF more on one output. The rail input and its
-# precharge sit at the right end, and the record logic after them.
+# precharge sit at the right end, and the decision logic after them. The
+# battery record sits with the clock's storage node, which it also loads.
 SAMPLE_ORDER = [
     "xr_trig", "xm_trig_c", "xn_set", "xn_set_zen", "xp_clear",
     "xk_clk_xc", "xk_clk_xpk", "xk_clk_xnk", "xp_mode", "xn_mode",
+    "xp_bat_c", "xp_bat_m", "xn_bat_c", "xn_bat_m",
     "xp_mode_b", "xn_mode_b", "xp_on", "xk_clk_xpo", "xk_clk_xno",
     "xn_clk_p", "xp_clk_p", "xp_pre_dp", "xp_pre_np", "xp_pre_op",
     "xm_sw_o", "xm_sw_p", "xm_latch_p", "xp_latch_p", "xm_in_p@0",
