@@ -739,10 +739,14 @@ def draw_rail_switch(layout):
     via_array(cell, "via2", x0 - 1.0 - TRUNK, track[gate] - TRACK / 2, x0 - 0.8,
               track[gate] + TRACK / 2, 0.2, 0.4, 0.07)
 
-    # both bars across the whole cell, lx_sw over the pair
+    # Both bars run across the whole cell, lx_sw over the pair, and carry
+    # metal4 as well, because 3 um of metal3 fed from one end adds about
+    # 1 ohm to the pair; the level above can land on the metal4 anywhere.
     box = cell.bbox()
-    cell.box("met3", box.left, track[rail] - BAR / 2, box.right, track[rail] + BAR / 2)
-    cell.box("met3", box.left, upper, box.right, upper + BAR)
+    for y1 in (track[rail] - BAR / 2, upper):
+        cell.box("met3", box.left, y1, box.right, y1 + BAR)
+        cell.box("met4", box.left, y1, box.right, y1 + BAR)
+        via_array(cell, "via3", box.left, y1, box.right, y1 + BAR, 0.2, 0.4, 0.1)
     label(cell, "met3", lx, box.left, upper, box.left + 1.0, upper + BAR)
     return cell
 
