@@ -645,9 +645,19 @@ def draw_pair(cell, x0, y0, pair, lower):
                 if f % 2 == 0:
                     cell.square("mcon", cx, bar + 0.2, 0.17)
 
-        # columns, li and metal1 along the whole finger
+        # Drain columns carry li and metal1 along the whole finger. A source
+        # column passes the current straight across from one finger to the
+        # next, so it is contacted only at the middle, where the source
+        # stripe lands, which keeps its wire beside the gates short.
         for c in range(per_row + 1):
             cx = x0 + c * pitch
+            if c % 2:
+                middle = y + finger / 2
+                cell.contact_column(cx + 0.06, cx + 0.23, middle - 0.6, middle + 0.6)
+                cell.box("li", cx + 0.06, middle - 0.7, cx + 0.23, middle + 0.7)
+                cell.square("mcon", cx + SD / 2, middle, 0.17)
+                cell.box("met1", cx, middle - 0.3, cx + SD, middle + 0.3)
+                continue
             cell.contact_column(cx + 0.06, cx + 0.23, y + 0.06, top - 0.06)
             cell.box("li", cx + 0.06, y + 0.06, cx + 0.23, top - 0.06)
             via_array(cell, "mcon", cx + 0.06, y + 0.06, cx + 0.23, top - 0.06,
@@ -668,14 +678,15 @@ def draw_pair(cell, x0, y0, pair, lower):
             cx = x0 + c * pitch + SD / 2
             via_array(cell, "via1", cx - 0.1, s1, cx + 0.1, s2, 0.15, 0.32, 0.0)
 
-    # gate straps over each pair of bars, metal1 and metal2, to the trunk
+    # Gate straps over each pair of bars are metal1 only, joining the metal2
+    # trunk at the left: metal2 under the metal3 stripes put 0.4 pF from
+    # the gate onto lx_sw and the rail.
     straps = [(rows[0] - 0.65, rows[0] - 0.25)]
     straps += [(y + finger + 0.25, y + finger + PAIR_GAP - 0.25) for y in rows[:-1]]
     straps += [(rows[-1] + finger + 0.25, rows[-1] + finger + 0.65)]
     for s1, s2 in straps:
         cell.box("met1", gate_x - TRUNK, s1, x0 + width + 0.3, s2)
-        cell.box("met2", gate_x - TRUNK, s1, x0 + width + 0.3, s2)
-        via_array(cell, "via1", gate_x - TRUNK, s1, x0 + width, s2, 0.15, 0.32, 0.085)
+        via_array(cell, "via1", gate_x - TRUNK, s1, gate_x + 0.2, s2, 0.15, 0.32, 0.085)
     cell.box("met2", gate_x - TRUNK, straps[0][0], gate_x + 0.2, straps[-1][1])
 
     # well taps between the rows and outside them, tied to the source trunk
