@@ -457,8 +457,6 @@ CELLS = {
 # ==============================================================================
 # Rail switch and sample latch
 # ==============================================================================
-LAYERS.update({"met4_label": (71, 5), "met4_pin": (71, 16)})
-
 PAIR_ROWS = 3        # rows of the rail pair, fingers split evenly
 PAIR_GAP = 2.31      # diffusion to diffusion across a gate strap and tap
 PAIR_PITCH_M3 = 6.4  # metal3 stripe pitch over the pair
@@ -522,6 +520,11 @@ def place_row(cell, devices, order, x):
     missing = named - set(devices)
     if missing:
         raise SystemExit(f"no such devices {sorted(missing)}")
+    for device in named:
+        counts = [finger_count(e) for e in order if e.startswith(device + "@")]
+        fingers = int(devices[device][3].get("nf", 1))
+        if counts and sum(counts) != fingers:
+            raise SystemExit(f"{device} has {fingers} fingers, {sum(counts)} placed")
     order = list(order) + [d for d in devices if d not in named]
     well = False
     for entry in order:
@@ -553,28 +556,37 @@ def place_row(cell, devices, order, x):
     return x
 
 
-def route_channel(cell, ports, floor, reach, last, last_width, first=()):
+def route_channel(cell, ports, floor, reach, last, last_width, first=(), wide=None):
     """One metal3 track a net above the row; the last net's track is a bar.
 
     reach maps a net to an x that its track must also cover, where a trunk
     from outside the channel lands on it. The nets in first take the lowest
     tracks in their order, so that paired nets get straps of equal length;
-    a tuple there puts nets whose pins do not overlap on one track.
-    Returns the track of every net.
+    a tuple there puts nets whose pins do not overlap on one track. wide
+    gives some nets a track wider than the rest. Returns the track of every
+    net.
     """
+    wide = wide or {}
     shared = [(n,) if isinstance(n, str) else tuple(n) for n in first]
     placed = {net for group in shared for net in group}
     rest = sorted({p[2] for p in cell.pins} - {last} - placed,
                   key=lambda n: min(p[0] for p in cell.pins if p[2] == n))
-    nets = shared + [(n,) for n in rest]
-    track = {net: floor + i * TRACK_PITCH
-             for i, group in enumerate(nets) for net in group if net}
+    width = {net: wide.get(net, TRACK) for group in shared + [(n,) for n in rest]
+             for net in group}
+    width[last] = last_width
+    track, edge = {}, floor - TRACK / 2 - (TRACK_PITCH - TRACK)
+    for group in shared + [(n,) for n in rest]:
+        size = max(width[net] if net else TRACK for net in group)
+        for net in group:
+            if net:
+                track[net] = edge + TRACK_PITCH - TRACK + size / 2
+        edge += TRACK_PITCH - TRACK + size
     for group in shared:
         spans = sorted((min(p[0] for p in cell.pins if p[2] == n),
                         max(p[0] for p in cell.pins if p[2] == n)) for n in group if n)
         if any(b[0] - a[1] < 1.0 for a, b in zip(spans, spans[1:])):
             raise SystemExit(f"nets {group} overlap on one track")
-    track[last] = floor + len(nets) * TRACK_PITCH + last_width / 2 + 0.2
+    track[last] = edge + TRACK_PITCH - TRACK / 2 + 0.2 + last_width / 2
     box = cell.bbox()
     for px, py, net in cell.pins:
         cell.box("met2", px - STRAP / 2, py - 0.16, px + STRAP / 2, track[net] + 0.2)
@@ -582,7 +594,7 @@ def route_channel(cell, ports, floor, reach, last, last_width, first=()):
     for net, y in track.items():
         xs = [p[0] for p in cell.pins if p[2] == net] + [reach.get(net, None)]
         xs = [x for x in xs if x is not None]
-        half = last_width / 2 if net == last else TRACK / 2
+        half = width[net] / 2
         left, right = min(xs) - 0.17, max(max(xs) + 0.17, min(xs) + 0.63)
         if net == last:
             left, right = min(left, box.left), max(right, box.right)
@@ -741,14 +753,14 @@ def draw_rail_switch(layout):
     # channel, rail last as the wide bar the pair stands on
     floor = cell.bbox().top + 1.0
     track = route_channel(cell, ports, floor, {gate: x0 - 1.0 - TRUNK}, rail, BAR,
-                          SENSE_TRACKS)
+                          SENSE_TRACKS, {gate: 1.0, "vss": 1.0, "vbat": 1.0})
 
     # pair above the rail bar, gate trunk down to the gate track
     y0 = track[rail] + BAR / 2 + 3.0
     right, upper = draw_pair(cell, x0, y0, pair, track[rail])
-    cell.box("met2", x0 - 1.0 - TRUNK, track[gate] - 0.2, x0 - 0.8, y0)
-    via_array(cell, "via2", x0 - 1.0 - TRUNK, track[gate] - TRACK / 2, x0 - 0.8,
-              track[gate] + TRACK / 2, 0.2, 0.4, 0.07)
+    cell.box("met2", x0 - 1.0 - TRUNK, track[gate] - 0.5, x0 - 0.8, y0)
+    via_array(cell, "via2", x0 - 1.0 - TRUNK, track[gate] - 0.5, x0 - 0.8,
+              track[gate] + 0.5, 0.2, 0.4, 0.1)
 
     # Both bars run across the whole cell, lx_sw over the pair, and carry
     # metal4 as well, because 3 um of metal3 fed from one end adds about
