@@ -11,7 +11,7 @@
 .subckt rail_switch lx_sw rail vbat vss pair_on arm_rail pair_off
 
 * ------------------------------------------------------------------------------
-* Power pair, 6.2 ohm at tt, 8.3 ohm at ss_cold
+* Power pair, 6.0 ohm at tt, 8.0 ohm at ss_cold
 * ------------------------------------------------------------------------------
 * 3000 um each for 5 to 7 ohm at tt; 10 um fingers, drains shared in pairs
 xmr1    lx_sw  gate_pair  mid  mid  sky130_fd_pr__pfet_01v8_lvt w=3000 l=0.35 nf=300
