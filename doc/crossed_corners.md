@@ -101,3 +101,17 @@ The failures below are in files that this document does not change. They are lis
 | power_stage | The lowest lx_sw is -0.218 V, below the vbat - 1.95 V bound (-0.15 V) that finding T4 of the same review asks for, though above the rows' -0.3 V. | ff_passives_high, and -0.176 V at tt | The rows still hold -0.3 V. |
 
 The block benches of rail_comparator, power_stage, zcs_comparator, zcs_sample and zcs_core_supply ran at every crossed corner with no simulator error.
+
+## 7 Re-runs with the present cells
+
+The zero-current core's supply bench was run again at ff_hot_low_rail on 2026-12-21 with the cells of this release, in which the rail pair is parked at vbat: the core draws 288 nA from vbat while idle, against 1140 nA in the run of section 3, and the failure of section 6 for zcs_core is mended. The power stage and the on-time generator changed after the runs of section 3 (a damper of 314 ohm, a slew capacitor on lx_sw and a linear on-time divider), and their block benches were run again at the five crossed corners on the same day. The table below gives those runs.
+
+| Block | Figure | ss_cold_high_battery | ff_hot_low_rail | tt_hot | ss_passives_low | ff_passives_high | Limit | Result |
+|---|---|---|---|---|---|---|---|---|
+| power_stage | Highest lx_sw, battery packet (V) | 1.888 | 1.782 | 1.833 | 1.837 | 1.833 | at most 1.95 (row) | pass |
+| power_stage | Lowest lx_sw, battery packet (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | at least vbat - 1.95 (row) | pass |
+| on_time | On-time, 60 kHz period (ns) | 408.6 | 373.1 | 398.2 | 416.1 | 399.6 | 360 to 440 (plan) | pass |
+| on_time | On-time after a 100 ns gap (ns) | 410.5 | 375.7 | 401.8 | 418.3 | 403.1 | 360 to 440 (plan) | pass |
+
+The power stage's failure of section 6 is mended with them: its lowest lx_sw no longer falls below ground at any crossed corner.
+
