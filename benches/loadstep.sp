@@ -21,9 +21,18 @@ vstepc stepc 0 pwl(0 0 15u 0 15.1u 1)
 
 * Lower edge: the rail starts above the band, so the first packet steers to
 * the battery, and 10 mA for 10 us, with 100 ns edges, then takes it to
-* 0.2 mV above the lower threshold. en clears the steering to the rail, so no start inside the band
-* can hold the battery steering otherwise.
+* 0.2 mV above the nominal lower threshold. en clears the steering to the
+* rail, so no start inside the band can hold the battery steering otherwise.
 ipull railn 0 pwl(0 0 1u 0 1.1u {ppull*10m} 11u {ppull*10m} 11.1u 0)
+
+* Seek: 0.5 mA from 11 us takes the rail down 50 uV a microsecond until the
+* steering changes, when the control section sets seek_hold to 0. Each
+* sample thus meets its own lower threshold within tens of microseconds,
+* where the load alone (6.3 uV a microsecond) left a low threshold unmet.
+.param pseek=500u
+vseek_on   seek_on   0 pwl(0 0 11u 0 11.1u 1)
+vseek_hold seek_hold 0 dc 1
+bseek railn 0 i={ppull*pseek}*v(seek_on)*v(seek_hold)
 
 * precharge near one band edge
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
@@ -47,6 +56,7 @@ foreach run $runs
     alterparam pstep=1e-12
   end
   reset
+  alter vseek_hold dc=1
   save v(railn) v(lx_sw) v(lx_pv) v(vbat) v(cal_clk) v(xdut.bat) v(xdut.damp_off)
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
@@ -59,6 +69,9 @@ foreach run $runs
     stop when v(xdut.bat) < $&halfc
     resume
     meas tran tchange_$run when v(xdut.bat)=$&halfc fall=1
+
+    * seek ends at the steering change
+    alter vseek_hold dc=0
   else
     stop when v(xdut.bat) > $&halfc
     tran 1n 0.4m 0 20n
