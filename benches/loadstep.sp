@@ -23,16 +23,22 @@ vstepc stepc 0 pwl(0 0 15u 0 15.1u 1)
 * the battery, and 10 mA for 10 us, with 100 ns edges, then takes it to
 * 0.2 mV above the nominal lower threshold. en clears the steering to the
 * rail, so no start inside the band can hold the battery steering otherwise.
-ipull railn 0 pwl(0 0 1u 0 1.1u {ppull*10m} 11u {ppull*10m} 11.1u 0)
+* From 11 us 0.5 mA more takes the rail down 50 uV a microsecond, so each
+* sample meets its own lower threshold within tens of microseconds, where
+* the load alone (6.3 uV a microsecond) left a low threshold unmet.
+.param pseek=500u ppush_from=1u
+vpull_shape pull_shape 0 pwl(0 0 1u 0 1.1u 10m 11u 10m 11.1u {pseek})
+bpull railn 0 i={ppull}*v(pull_shape)*v(pull_hold)
 
-* Seek: 0.5 mA from 11 us takes the rail down 50 uV a microsecond until the
-* steering changes, when the control section sets seek_hold to 0. Each
-* sample thus meets its own lower threshold within tens of microseconds,
-* where the load alone (6.3 uV a microsecond) left a low threshold unmet.
-.param pseek=500u
-vseek_on   seek_on   0 pwl(0 0 11u 0 11.1u 1)
-vseek_hold seek_hold 0 dc 1
-bseek railn 0 i={ppull*pseek}*v(seek_on)*v(seek_hold)
+* Push: 0.5 mA into the rail from ppush_from lifts a sample whose upper
+* threshold sits above the start until the steering reaches the battery.
+vpush_shape push_shape 0 pwl(0 0 {ppush_from} 0 {ppush_from+100n} {pseek})
+bpush 0 railn i=v(push_shape)*v(push_hold)
+
+* The control section sets each hold: the push ends and the pull starts at
+* the battery steering, and the pull ends at the steering change.
+vpull_hold pull_hold 0 dc 0
+vpush_hold push_hold 0 dc 1
 
 * precharge near one band edge
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
@@ -50,13 +56,16 @@ foreach run $runs
     alterparam prail=0.0052
     alterparam ppull=1
     alterparam pstep=50u
+    alterparam ppush_from=1u
   else
     alterparam prail=0.0048
     alterparam ppull=0
     alterparam pstep=1e-12
+    alterparam ppush_from=40u
   end
   reset
-  alter vseek_hold dc=1
+  alter vpull_hold dc=0
+  alter vpush_hold dc=1
   save v(railn) v(lx_sw) v(lx_pv) v(vbat) v(cal_clk) v(xdut.bat) v(xdut.damp_off)
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
@@ -65,17 +74,18 @@ foreach run $runs
   if index = 0
     stop when v(xdut.bat) > $&halfc
     tran 1n 0.4m 0 20n
+    alter vpush_hold dc=0
+    alter vpull_hold dc=1
     delete all
     stop when v(xdut.bat) < $&halfc
     resume
     meas tran tchange_$run when v(xdut.bat)=$&halfc fall=1
-
-    * seek ends at the steering change
-    alter vseek_hold dc=0
+    alter vpull_hold dc=0
   else
     stop when v(xdut.bat) > $&halfc
     tran 1n 0.4m 0 20n
     meas tran tchange_$run when v(xdut.bat)=$&halfc rise=1
+    alter vpush_hold dc=0
   end
   let tend = tchange_$run + 100u
   delete all
