@@ -23,12 +23,14 @@ vstepc stepc 0 pwl(0 0 15u 0 15.1u 1)
 * the battery, and 10 mA for 10 us, with 100 ns edges, then takes it to
 * 0.2 mV above the nominal lower threshold. en clears the steering to the
 * rail, so no start inside the band can hold the battery steering otherwise.
-* From 11 us 0.5 mA more takes the rail down 50 uV a microsecond, so each
-* sample meets its own lower threshold within tens of microseconds, where
-* the load alone (6.3 uV a microsecond) left a low threshold unmet.
+* After the 10 mA, 0.5 mA more takes the rail down 50 uV a microsecond, so
+* each sample meets its own lower threshold within tens of microseconds,
+* where the load alone (6.3 uV a microsecond) left a low threshold unmet.
+* The 10 mA starts at pull_from, 1 us or the battery steering if later.
 .param pseek=500u ppush_from=1u
-vpull_shape pull_shape 0 pwl(0 0 1u 0 1.1u 10m 11u 10m 11.1u {pseek})
-bpull railn 0 i={ppull}*v(pull_shape)*v(pull_hold)
+bpull railn 0 i={ppull}*v(pull_hold)*(10m*(min(1, uramp((time - v(pull_from))/100n))
++     - min(1, uramp((time - v(pull_from) - 10u)/100n)))
++     + {pseek}*min(1, uramp((time - v(pull_from) - 10u)/100n)))
 
 * Push: 0.5 mA into the rail from ppush_from lifts a sample whose upper
 * threshold sits above the start until the steering reaches the battery.
@@ -38,6 +40,7 @@ bpush 0 railn i=v(push_shape)*v(push_hold)
 * The control section sets each hold: the push ends and the pull starts at
 * the battery steering, and the pull ends at the steering change.
 vpull_hold pull_hold 0 dc 0
+vpull_from pull_from 0 dc 1u
 vpush_hold push_hold 0 dc 1
 
 * precharge near one band edge
@@ -65,33 +68,46 @@ foreach run $runs
   end
   reset
   alter vpull_hold dc=0
+  alter vpull_from dc=1u
   alter vpush_hold dc=1
   save v(railn) v(lx_sw) v(lx_pv) v(vbat) v(cal_clk) v(xdut.bat) v(xdut.damp_off)
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
   * run until the steering changes, then 100 us more; the lower edge first
-  * waits for the steering to reach the battery
+  * waits for the steering to reach the battery. A run that ends at 0.4 ms
+  * without its change is not resumed, since resume would start it again.
+  stop when v(xdut.bat) > $&halfc
+  tran 1n 0.4m 0 20n
+  let tstop = time[length(time) - 1]
   if index = 0
-    stop when v(xdut.bat) > $&halfc
-    tran 1n 0.4m 0 20n
-    alter vpush_hold dc=0
-    alter vpull_hold dc=1
-    delete all
-    stop when v(xdut.bat) < $&halfc
-    resume
+    if tstop < 399.9u
+
+      * pull from the battery steering to the change
+      let pull_from = tstop
+      if pull_from < 1u
+        let pull_from = 1u
+      end
+      alter vpull_from dc=$&pull_from
+      alter vpush_hold dc=0
+      alter vpull_hold dc=1
+      delete all
+      stop when v(xdut.bat) < $&halfc
+      resume
+      let tstop = time[length(time) - 1]
+      alter vpull_hold dc=0
+    end
     meas tran tchange_$run when v(xdut.bat)=$&halfc fall=1
-    alter vpull_hold dc=0
   else
-    stop when v(xdut.bat) > $&halfc
-    tran 1n 0.4m 0 20n
-    meas tran tchange_$run when v(xdut.bat)=$&halfc rise=1
     alter vpush_hold dc=0
+    meas tran tchange_$run when v(xdut.bat)=$&halfc rise=1
   end
   let tend = tchange_$run + 100u
   delete all
-  stop when time > $&tend
-  resume
-  delete all
+  if tstop < 399.9u
+    stop when time > $&tend
+    resume
+    delete all
+  end
 
   * packet log for the wrong-packet count
   let energize = v(xdut.gnd_on)/vddc
