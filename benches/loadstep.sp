@@ -74,8 +74,8 @@ foreach run $runs
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
   * run until the steering changes, then 100 us more; the lower edge first
-  * waits for the steering to reach the battery. A run that ends at 0.4 ms
-  * without its change is not resumed, since resume would start it again.
+  * waits for the steering to reach the battery. A run that reaches 0.4 ms
+  * without its change ends there, and its failed measure voids it.
   stop when v(xdut.bat) > $&halfc
   tran 1n 0.4m 0 20n
   let tstop = time[length(time) - 1]
