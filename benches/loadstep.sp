@@ -150,6 +150,9 @@ foreach run $runs
   echo "run_above_vbat_ns__$run = $&f_above"
   echo "run_ring_mv__$run = $&f_ring"
 
+  * cost of the run, which reset clears
+  rusage time traniter tranpoints accept rejected
+
   let index = index + 1
 end
 .endc
