@@ -35,7 +35,7 @@ bpull railn 0 i={ppull}*v(pull_hold)*(10m*(min(1, uramp((time - v(pull_from))/10
 * Push: 0.5 mA into the rail from ppush_from lifts a sample whose upper
 * threshold sits above the start until the steering reaches the battery.
 * The upper edge pushes only from 40 us, so a sample that the harvest alone
-* takes across its threshold (29 us at tt) rises as before.
+* takes across its threshold (20 to 30 us at tt) rises as before.
 vpush_shape push_shape 0 pwl(0 0 {ppush_from} 0 {ppush_from+100n} {pseek})
 bpush 0 railn i=v(push_shape)*v(push_hold)
 
