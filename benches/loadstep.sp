@@ -21,9 +21,29 @@ vstepc stepc 0 pwl(0 0 15u 0 15.1u 1)
 
 * Lower edge: the rail starts above the band, so the first packet steers to
 * the battery, and 10 mA for 10 us, with 100 ns edges, then takes it to
-* 0.2 mV above the lower threshold. en clears the steering to the rail, so no start inside the band
-* can hold the battery steering otherwise.
-ipull railn 0 pwl(0 0 1u 0 1.1u {ppull*10m} 11u {ppull*10m} 11.1u 0)
+* 0.2 mV above the nominal lower threshold. en clears the steering to the
+* rail, so no start inside the band can hold the battery steering otherwise.
+* After the 10 mA, 0.5 mA more takes the rail down 50 uV a microsecond, so
+* each sample meets its own lower threshold within tens of microseconds,
+* where the load alone (6.3 uV a microsecond) left a low threshold unmet.
+* The 10 mA starts at pull_from, 1 us or the battery steering if later.
+.param pseek=500u ppush_from=1u
+bpull railn 0 i={ppull}*v(pull_hold)*(10m*(min(1, uramp((time - v(pull_from))/100n))
++     - min(1, uramp((time - v(pull_from) - 10u)/100n)))
++     + {pseek}*min(1, uramp((time - v(pull_from) - 10u)/100n)))
+
+* Push: 0.5 mA into the rail from ppush_from lifts a sample whose upper
+* threshold sits above the start until the steering reaches the battery.
+* The upper edge pushes only from 40 us, so a sample that the harvest alone
+* takes across its threshold (20 to 30 us at tt) rises as before.
+vpush_shape push_shape 0 pwl(0 0 {ppush_from} 0 {ppush_from+100n} {pseek})
+bpush 0 railn i=v(push_shape)*v(push_hold)
+
+* The control section sets each hold: the push ends and the pull starts at
+* the battery steering, and the pull ends at the steering change.
+vpull_hold pull_hold 0 dc 0
+vpull_from pull_from 0 dc 1u
+vpush_hold push_hold 0 dc 1
 
 * precharge near one band edge
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
@@ -41,34 +61,55 @@ foreach run $runs
     alterparam prail=0.0052
     alterparam ppull=1
     alterparam pstep=50u
+    alterparam ppush_from=1u
   else
     alterparam prail=0.0048
     alterparam ppull=0
     alterparam pstep=1e-12
+    alterparam ppush_from=40u
   end
   reset
+  alter vpull_hold dc=0
+  alter vpull_from dc=1u
+  alter vpush_hold dc=1
   save v(railn) v(lx_sw) v(lx_pv) v(vbat) v(cal_clk) v(xdut.bat) v(xdut.damp_off)
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
 
   * run until the steering changes, then 100 us more; the lower edge first
-  * waits for the steering to reach the battery
+  * waits for the steering to reach the battery. A run that reaches 0.4 ms
+  * without its change ends there, and its failed measure voids it.
+  stop when v(xdut.bat) > $&halfc
+  tran 1n 0.4m 0 20n
+  let tstop = time[length(time) - 1]
   if index = 0
-    stop when v(xdut.bat) > $&halfc
-    tran 1n 0.4m 0 20n
-    delete all
-    stop when v(xdut.bat) < $&halfc
-    resume
+    if tstop < 399.9u
+
+      * pull from the battery steering to the change
+      let pull_from = tstop
+      if pull_from < 1u
+        let pull_from = 1u
+      end
+      alter vpull_from dc=$&pull_from
+      alter vpush_hold dc=0
+      alter vpull_hold dc=1
+      delete all
+      stop when v(xdut.bat) < $&halfc
+      resume
+      let tstop = time[length(time) - 1]
+      alter vpull_hold dc=0
+    end
     meas tran tchange_$run when v(xdut.bat)=$&halfc fall=1
   else
-    stop when v(xdut.bat) > $&halfc
-    tran 1n 0.4m 0 20n
+    alter vpush_hold dc=0
     meas tran tchange_$run when v(xdut.bat)=$&halfc rise=1
   end
   let tend = tchange_$run + 100u
   delete all
-  stop when time > $&tend
-  resume
-  delete all
+  if tstop < 399.9u
+    stop when time > $&tend
+    resume
+    delete all
+  end
 
   * packet log for the wrong-packet count
   let energize = v(xdut.gnd_on)/vddc
@@ -110,6 +151,9 @@ foreach run $runs
   echo "run_packets__$run = $&npk"
   echo "run_above_vbat_ns__$run = $&f_above"
   echo "run_ring_mv__$run = $&f_ring"
+
+  * cost of the run, which reset clears
+  rusage time traniter tranpoints accept rejected
 
   let index = index + 1
 end
