@@ -20,6 +20,7 @@ semsol-boost zero-current trim bench
 .param tgnd_on={tzen + 10n}
 .param ton={istart*22u/0.45}
 .param tgnd_off={tgnd_on + ton}
+.csparam mismatch_run={MC_MM_SWITCH}
 .csparam vbatc={vbat}
 .csparam vddc={vdd}
 
@@ -269,6 +270,11 @@ if code < 31
   end
 end
 
+* Sample runs are judged only on the rail rows that hold samples, so they
+* stop after the rail search; the known answers and the battery search run
+* in the runs without mismatch.
+if mismatch_run < 0.5
+
 * ==============================================================================
 * Known-answer samples, rail drain at code 31
 * ==============================================================================
@@ -467,6 +473,8 @@ meas tran i_open find i(l1) at=t_open
 let sample_battery_neg = v(cal_sample)[length(time) - 1] gt half_bat
 let i_known_battery_neg_ma = i_open*1e3
 
+end
+
 * ==============================================================================
 * Figures
 * ==============================================================================
@@ -475,30 +483,32 @@ echo "i_open_ma = $&i_open_ma"
 echo "i_open_early_ma = $&i_open_early_ma"
 echo "i_open_late_ma = $&i_open_late_ma"
 echo "trim_rail_code = $&trim_rail_code"
-echo "i_open_battery_untrimmed_ma = $&i_open_battery_untrimmed_ma"
-echo "i_open_battery_ma = $&i_open_battery_ma"
-echo "i_open_battery_signed_ma = $&i_open_battery_signed_ma"
-echo "trim_bat_code = $&trim_bat_code"
-echo "lx_sw_max_v = $&lx_sw_max_v"
-echo "lx_sw_searched_v = $&lx_sw_searched_v"
-echo "lx_sw_drain_start_v = $&lx_sw_drain_start_v"
-echo "lx_sw_opening_v = $&lx_sw_opening_v"
-echo "lx_sw_known_max_v = $&lx_sw_known_max_v"
-echo "sample_pos = $&sample_pos"
-echo "sample_neg = $&sample_neg"
-echo "sample_battery_pos = $&sample_battery_pos"
-echo "sample_battery_neg = $&sample_battery_neg"
-echo "sample_battery_weak = $&sample_battery_weak"
-echo "i_known_pos_ma = $&i_known_pos_ma"
-echo "i_known_neg_ma = $&i_known_neg_ma"
-echo "i_known_battery_pos_ma = $&i_known_battery_pos_ma"
-echo "i_known_battery_weak_ma = $&i_known_battery_weak_ma"
-echo "i_known_battery_neg_ma = $&i_known_battery_neg_ma"
-echo "zcs_bias_uw = $&zcs_bias_uw"
-echo "zcs_bias_rail_uw = $&zcs_bias_rail_uw"
-echo "zcs_bias_lx_uw = $&zcs_bias_lx_uw"
-echo "zcs_bias_vbat_uw = $&zcs_bias_vbat_uw"
-echo "zcs_bias_battery_uw = $&zcs_bias_battery_uw"
+if mismatch_run < 0.5
+  echo "i_open_battery_untrimmed_ma = $&i_open_battery_untrimmed_ma"
+  echo "i_open_battery_ma = $&i_open_battery_ma"
+  echo "i_open_battery_signed_ma = $&i_open_battery_signed_ma"
+  echo "trim_bat_code = $&trim_bat_code"
+  echo "lx_sw_max_v = $&lx_sw_max_v"
+  echo "lx_sw_searched_v = $&lx_sw_searched_v"
+  echo "lx_sw_drain_start_v = $&lx_sw_drain_start_v"
+  echo "lx_sw_opening_v = $&lx_sw_opening_v"
+  echo "lx_sw_known_max_v = $&lx_sw_known_max_v"
+  echo "sample_pos = $&sample_pos"
+  echo "sample_neg = $&sample_neg"
+  echo "sample_battery_pos = $&sample_battery_pos"
+  echo "sample_battery_neg = $&sample_battery_neg"
+  echo "sample_battery_weak = $&sample_battery_weak"
+  echo "i_known_pos_ma = $&i_known_pos_ma"
+  echo "i_known_neg_ma = $&i_known_neg_ma"
+  echo "i_known_battery_pos_ma = $&i_known_battery_pos_ma"
+  echo "i_known_battery_weak_ma = $&i_known_battery_weak_ma"
+  echo "i_known_battery_neg_ma = $&i_known_battery_neg_ma"
+  echo "zcs_bias_uw = $&zcs_bias_uw"
+  echo "zcs_bias_rail_uw = $&zcs_bias_rail_uw"
+  echo "zcs_bias_lx_uw = $&zcs_bias_lx_uw"
+  echo "zcs_bias_vbat_uw = $&zcs_bias_vbat_uw"
+  echo "zcs_bias_battery_uw = $&zcs_bias_battery_uw"
+end
 .endc
 
 .end
