@@ -11,11 +11,12 @@ output = globals().get("png", "doc/zcs_core_layout.png")
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech",
                           "klayout", "tech", "sky130A.lyp")
 
-# both cells stacked, the comparator below the trim DAC
+# the four cells stacked, from the rail switch at the bottom
 layout = pya.Layout()
 top = layout.create_cell("zcs_core_view")
 y = 0.0
-for name in ("zero_current_comparator", "trim_dac"):
+width = 0.0
+for name in ("rail_switch", "sample_latch", "zero_current_comparator", "trim_dac"):
     part = pya.Layout()
     part.read(os.path.join(folder, f"{name}.gds"))
     cell = layout.create_cell(name)
@@ -24,6 +25,7 @@ for name in ("zero_current_comparator", "trim_dac"):
     top.insert(pya.DCellInstArray(cell.cell_index(),
                                   pya.DTrans(pya.DVector(-box.left, y - box.bottom))))
     y += box.height() + 10.0
+    width = max(width, box.width())
 
 view = pya.LayoutView()
 index = view.create_layout(False)
@@ -35,4 +37,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(output, 1600, 300)
+view.save_image(output, 1600, int(1600*y/width))

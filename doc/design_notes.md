@@ -77,6 +77,8 @@ Each note records a design failure met while building the IP: what failed, its c
 | 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers were switched at their top and floated while idle. | The divider of the on-time one-shot now stands on vss and rests there through its own resistors, so no bench sets it; the blank one-shot is replaced by a ramp in the sequencer. |
 | 4.6 | The enable bench's run with en falling in a drain repeated the previous run. | A vector made after a transient belongs to that run's plot and is gone after the next one, so the fall time was empty. | The times are kept in string variables. |
 | 4.7 | In a debug run at ff_hot one battery packet's whole opening (the comparator's trip, both sections of Mbat, Mdamp and the sample clock) fell into one 7.3 ns step, and the sample latch then sat undecided for 55 ns. | Steps of 20 ns through the end of a drain, and a StrongARM whose lx_sw input fell below threshold while it evaluated, so one output stayed near 0.9 V. | Open: no row missed in that run; listed in section 5. |
+| 4.8 | The load step gave no value in four of five ss_cold seeds. | The lower edge started relative to the nominal thresholds: seed 1's lower threshold sat about 4 mV lower, and seed 3's upper threshold (+10.4 mV) sat above the +5.2 mV start, so the steering never changed within 0.4 ms. | A bench push of 0.5 mA into the rail until the battery steering, the 10 mA pull from then, and a 0.5 mA pull until the steering change, all bench elements: every seed changes within 26 to 132 us. |
+| 4.9 | zcs_trim's 20 ss_cold samples took about 190 s each. | Every sample ran the known answers and the battery search, which no row judges in a sample run. | Sample runs stop after the rail search: 57 s each (zcs_trim, ss_cold, two samples). |
 
 ## 5 Open failures
 
@@ -143,3 +145,8 @@ Each note below comes from the trim_dac and zcs_comparator block benches and fro
 | 8.6 | DRC psdm.1 failed between a ptap and a resistor's implant. | No space before the resistor. | 0.6 um of space before each resistor; implant edges snapped to 5 nm. |
 | 8.7 | out and reference carried 122 fF and 141 fF. | The sinks were 40 separate pieces with the second stage at the far end. | The sinks on one interleaved diffusion with the second stage beside them: 46 fF and 54 fF. |
 | 8.8 | The rail delay at tt rose from 146 ns to 188 ns. | The fixed sinks sat away from their switches, and their 22 fF node was charged from the leg at turn-on. | Sinks beside their switches, 11 fF on the node. |
+| 8.9 | DRC ct.2 failed in the rail switch and the sample latch. | mcons stacked at the licon pitch of 0.34 um. | mcons on their own 0.36 um pitch. |
+| 8.10 | DRC m3.6 failed on a net with a single pin. | A 0.34 um square track. | Tracks at least 0.63 um long. |
+| 8.11 | The extracted sample latch read battery drains wrongly, its trip moving from above +20 mV to below -40 mV between drafts (zcs_sample, tt). | 1 fF more on one StrongARM output moves the battery trip by about 15 mV, and the wires were not symmetric. | Mirrored halves, a shared track for each node pair, adjacent output tracks and empty tracks between groups: battery trip between -25 and -20 mV extracted. |
+| 8.12 | The extracted rail switch's pair_off came 2.3 times later than the schematic's (rail_switch, tt). | 15 fF of channel wire on the weak sense output. | Sense nets on the lowest tracks and 5 um driver fingers: 4.96 ns against 2.98 ns on the schematic. |
+| 8.13 | Magic's li.5 failed on source columns contacted only at the middle. | li ended at the contacts. | li extended 0.1 um past them. |
