@@ -775,9 +775,11 @@ def draw_rail_switch(layout):
 
 
 # The clock driver stands next to the StrongARM. Its lx_sw and vbat halves
-# mirror about the tail, input, latch, switch, idle switch, precharge and
-# output load at equal distances, because the battery drain's trip moved
-# by more than 25 mV for 2 fF more on one output. The rail input and its
+# mirror about the tail, input, bleed pull-up, latch, switch, idle switch,
+# precharge and output load at equal distances, because the battery drain's
+# trip moved by more than 25 mV for 2 fF more on one output. Each bleed
+# stands between its half's latch and input, inside the span of its
+# output's track, so neither track grows longer. The rail input and its
 # precharge sit at the right end, and the decision logic after them. The
 # battery record sits with the clock's storage node, which it also loads.
 SAMPLE_ORDER = [
@@ -786,9 +788,9 @@ SAMPLE_ORDER = [
     "xp_bat_c", "xp_bat_m", "xn_bat_c", "xn_bat_m",
     "xp_mode_b", "xn_mode_b", "xp_on", "xk_clk_xpo", "xk_clk_xno",
     "xn_clk_p", "xp_clk_p", "xp_pre_dp", "xp_pre_np", "xp_pre_op",
-    "xm_sw_o", "xm_sw_p", "xm_latch_p", "xp_latch_p", "xm_in_p@0",
-    "xm_tail",
-    "xm_in_b@0", "xp_latch_n", "xm_latch_n", "xm_sw_b", "xm_sw_r",
+    "xm_sw_o", "xm_sw_p", "xm_latch_p", "xp_latch_p", "xp_bleed_p",
+    "xm_in_p@0", "xm_tail", "xm_in_b@0",
+    "xp_bleed_n", "xp_latch_n", "xm_latch_n", "xm_sw_b", "xm_sw_r",
     "xp_pre_on", "xp_pre_nn", "xp_pre_db", "xp_sample", "xn_sample",
     "xp_pre_dr", "xm_in_r@0",
 ]
