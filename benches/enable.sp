@@ -16,12 +16,8 @@ semsol-boost enable bench
 * The stuck start has en high at the operating point, where a packet that
 * was set and timed out before Mgnd ever closed is a true operating point.
 * The nodeset only steers the solver there; with en low at the operating
-* point, as in every other run, it has no effect. At ss_cold the solver
-* found that point only with the one-shot's timed-out state and the rail
-* named as well; without them it fell back to a start from zero with the
-* rail at 0.15 V.
+* point, as in every other run, it has no effect.
 .nodeset v(xdut.rc_clk)={vdd} v(xdut.xseq.seen)=0 v(xdut.xseq.blank_n)={vdd}
-+ v(xdut.ton_done)={vdd} v(xdut.xton.ramp)=0 v(vctl)={vdd+prail}
 
 .control
 set wr_singlescale

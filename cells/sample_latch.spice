@@ -90,14 +90,15 @@ xp_latch_p out_n      out_p      vbat       vbat sky130_fd_pr__pfet_01v8
 xp_latch_n out_p      out_n      vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Equal weak pull-ups on both outputs. With lx_sw below its input's
-* threshold during evaluation, the lx_sw side had no path down and the
-* outputs held at 0.85 V and 1.38 V with no decision (load step, tt), so
-* the packet never ended. The pull-up lifts the undriven output, and the
-* other side regenerates.
-xp_bleed_p out_n      vss        vbat       vbat sky130_fd_pr__pfet_01v8
+* Equal weak pull-ups on both outputs, on until a decision raises
+* cal_clk. With lx_sw below its input's threshold during evaluation, the
+* lx_sw side had no path down and the outputs held at 0.85 V and 1.38 V
+* with no decision (load step, tt), so the packet never ended. The pull-up
+* lifts the undriven output, and the other side regenerates. Left on after
+* the decision, they flipped an early reading once Mdamp pulled lx_sw down.
+xp_bleed_p out_n      cal_clk    vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp_bleed_n out_p      vss        vbat       vbat sky130_fd_pr__pfet_01v8
+xp_bleed_n out_p      cal_clk    vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * precharge while clk is low

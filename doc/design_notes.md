@@ -76,7 +76,7 @@ Each note records a design failure met while building the IP: what failed, its c
 | 4.4 | A harvest run with the plan's 5 skipped and 40 measured packets in each window would take over an hour; with 3 and 8 a run took 23 to 29 minutes in the first sign-off run of eight runs at once, and one ss_cold seed ran past the 30-minute time-out there (20 to 27 minutes each in the CI run). The load step's runs at tt, ff_hot and the ss_cold seeds ran past their 30-minute time-out in the first run, and ff_hot and two seeds in the CI run (the ff_hot lower run alone took 41 packets). | About 2600 time points a packet at 15 to 25 ms a point with the settings of 4.3, and eight runs sharing the machine. | Each harvest window skips 3 packets and measures 8, the harvest time-out is 45 minutes, and the load step starts 0.2 mV inside each nominal threshold. The plan's 40 packets and the load-step rows stand in the pending list. |
 | 4.5 | An enable run and a load-step run at tt were voided by an ngspice error: the operating point passed through 1e193 in the res_xhigh_po model of a one-shot's threshold divider. | The one-shots' dividers were switched at their top and floated while idle. | The divider of the on-time one-shot now stands on vss and rests there through its own resistors, so no bench sets it; the blank one-shot is replaced by a ramp in the sequencer. |
 | 4.6 | The enable bench's run with en falling in a drain repeated the previous run. | A vector made after a transient belongs to that run's plot and is gone after the next one, so the fall time was empty. | The times are kept in string variables. |
-| 4.7 | In a debug run at ff_hot one battery packet's whole opening (the comparator's trip, both sections of Mbat, Mdamp and the sample clock) fell into one 7.3 ns step, and the sample latch then sat undecided for 55 ns. | Steps of 20 ns through the end of a drain, and a StrongARM whose lx_sw input fell below threshold while it evaluated, so one output stayed near 0.9 V. | Open: no row missed in that run; listed in section 5. |
+| 4.7 | In a debug run at ff_hot one battery packet's whole opening (the comparator's trip, both sections of Mbat, Mdamp and the sample clock) fell into one 7.3 ns step, and the sample latch then sat undecided for 55 ns. | Steps of 20 ns through the end of a drain, and a StrongARM whose lx_sw input fell below threshold while it evaluated, so one output stayed near 0.9 V. | The StrongARM is mended (note 5.5); the step through the opening is left as it is, and no row missed in that run. |
 | 4.8 | The load step gave no value in four of five ss_cold seeds. | The lower edge started relative to the nominal thresholds: seed 1's lower threshold sat about 4 mV lower, and seed 3's upper threshold (+10.4 mV) sat above the +5.2 mV start, so the steering never changed within 0.4 ms. | A bench push of 0.5 mA into the rail until the battery steering, the 10 mA pull from then, and a 0.5 mA pull until the steering change, all bench elements: every seed changes within 26 to 132 us. |
 | 4.9 | zcs_trim's 20 ss_cold samples took about 190 s each. | Every sample ran the known answers and the battery search, which no row judges in a sample run. | Sample runs stop after the rail search: 57 s each (zcs_trim, ss_cold, two samples). |
 
@@ -89,7 +89,7 @@ Failures met in the sign-off runs of 2026-12-20 (schematic, both trim codes at 1
 | 5.1 | At ff_hot the rail window delivered 21.5 uW to the rail of 55.1 uW drawn from the cell, and the battery drew 1.6 uA while idle, so the harvest windows gave no figure. A 100 us debug run of the rail window at ff_hot showed every packet ending near 0 mA. | Not found yet. | Open. |
 | 5.2 | At ss_cold lx_sw reached 2.16 to 2.52 V in battery drains and fell to -0.21 to -0.53 V after rail drains (harvest, five seeds and the nominal run). | The start of each drain, at 2.3 V/ns, and a damper that closed late and through too much resistance. | Mended by notes 1.7 to 1.10 on the nominal runs of harvest at tt, ss_cold and ff_hot; the seeds are run by the sign-off. |
 | 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | The rail pair's gate goes to the rail when the packet is armed, so the lvt pair sits at zero gate drive between the rail and lx_sw through the energize (39 uA at ff_hot, rail_switch block bench). Holding it at vbat until the drain costs about 16 pJ of gate charge a rail packet. | Open, pending row enable_overlap. |
-| 5.5 | The sample latch's StrongARM held one output near 0.9 V for 55 ns when lx_sw fell below its input threshold during evaluation (note 4.7). | The lx_sw side's source node keeps its charge with that input off, and the output on that side cannot fall below it. | Open. |
+| 5.5 | The sample latch's StrongARM held one output near 0.9 V for 55 ns when lx_sw fell below its input threshold during evaluation (note 4.7), and in the load step at tt it held both outputs at 0.85 V and 1.38 V for good, so a battery packet never ended (lower run, 0.4 ms with one sample). | With the lx_sw input off, the output on that side has no path down and no device lifts it, so neither side regenerates; closing Mdamp at the weak section's opening (note 1.10) made lx_sw fall during evaluation more often. | Equal weak pull-ups (0.42 um by 1 um PMOS) on both outputs lift the undriven one: the same load-step start then sampled that packet. Mended. |
 | 5.4 | lx_sw reached 1.953 V at tt when Mbat took the first battery drain from a 0.525 V cell (enable, en falling runs). | Not confirmed: that drain starts near 8.9 mA, about 20 % above a packet from 0.45 V, so lx_sw slews faster before Mbat closes. | Open. |
 
 ## 6 Cost of a packet
@@ -103,9 +103,9 @@ The cost of a whole-circuit packet is counted by `make cost`, which runs the rai
 | The same with ngspice's own charge and truncation tolerances (trtol 7), packet times 7 % off (6.4) | 498 | 873 | 96 | 3727 | 1.86 million |
 | The same with ngspice's own charge tolerance and trtol 3 | 498 | 752 | 126 | 3372 | 1.68 million |
 | Before the damper changes: rail switch parked at vbat, leaner sample latch, weak section of Mbat, monotonic trim DAC, on-time and blank of this cut | 513 | 1229 | 187 | 5238 | 2.69 million |
-| This cut: damper, slew capacitor, Mdamp's vbat-domain closing and on-time divider of notes 1.7 to 1.10 and 2.18 | 535 | 1198 | 179 | 5025 | 2.69 million |
+| This cut: damper, slew capacitor, Mdamp's vbat-domain closing and on-time divider of notes 1.7 to 1.10 and 2.18, sample latch pull-ups of note 5.5 | 537 | 1122 | 152 | 4540 | 2.44 million |
 
-The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut is 2.3 times below the first cut on the same bench and 2.8 times below the review's count, so the aim of a third is not reached. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
+The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut is 2.5 times below the first cut on the same bench and 3.0 times below the review's count; against the same bench the aim of a third (2.02 million) is not reached. With TMAX of 40 ns and 60 ns the same bench gave 2.46 million (debug runs): the step is held short by the edges of a packet, not by TMAX. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -128,6 +128,7 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 7.6 | The stuck-packet start gave no packet at ss_cold. | The operating point with en high landed with the blank latch in mid-swing rather than on the stuck packet. | The nodeset also names the blank latch's cleared state. |
 | 7.8 | With en falling in energize or in the drain at ff_hot the packet drained but was never sampled (enable, ff_hot). | Not found yet. Clearing the steering latch only between packets, so that en low cannot flip bat_mode inside a packet, left it unchanged (enable at tt, ss_cold and ff_hot, debug run), and that change was not kept. | Open, pending row enable_fall_finishes. |
 | 7.9 | The stuck start landed at ff_hot on a packet whose Mgnd-seen latch was set as well, with the drain commanded and no current, and no packet followed en (enable, ff_hot). | That state is an operating point with en high, and en low keeps a packet that has seen Mgnd by design, so that a packet in flight finishes. | Open, pending row enable_from_stuck: a clear after a drain that never trips is not built. |
+| 7.10 | The stuck start gave no packet at tt (enable, this cut). | The operating point with en high does not converge at tt: gmin and source stepping fail, and ngspice's transient fallback starts the rail at 0.27 V. Naming the timed-out one-shot and the rail in the nodeset moved the failure to ss_cold instead. | Open, pending row enable_from_stuck. With the nodeset of the three latches, ss_cold and ff_hot land on a stuck packet whose Mgnd-seen latch is set, and three packets follow en there (debug runs, sample latch of note 5.5). |
 | 7.7 | The rail steering latch of the first cut had no defined state at the operating point, so every bench set it with .ic. | It had no clear. | en low clears it to rail steering. The lower edge of the load step reaches battery steering with the rail above the band and is then taken to the lower edge by a 10 mA pull for 10 us. |
 
 
@@ -150,3 +151,5 @@ Each note below comes from the trim_dac and zcs_comparator block benches and fro
 | 8.11 | The extracted sample latch read battery drains wrongly, its trip moving from above +20 mV to below -40 mV between drafts (zcs_sample, tt). | 1 fF more on one StrongARM output moves the battery trip by about 15 mV, and the wires were not symmetric. | Mirrored halves, a shared track for each node pair, adjacent output tracks and empty tracks between groups: battery trip between -25 and -20 mV extracted. |
 | 8.12 | The extracted rail switch's pair_off came 2.3 times later than the schematic's (rail_switch, tt). | 15 fF of channel wire on the weak sense output. | Sense nets on the lowest tracks and 5 um driver fingers: 4.96 ns against 2.98 ns on the schematic. |
 | 8.13 | Magic's li.5 failed on source columns contacted only at the middle. | li ended at the contacts. | li extended 0.1 um past them. |
+| 8.14 | The bleed pull-ups of note 5.5 loaded out_p 2.4 fF more than out_n in the drawn sample latch, about 36 mV of trip shift at 15 mV a femtofarad. | The row placer drew devices missing from its order list at the row's end. | Each pull-up placed in its mirrored half between the latch and the input: 0.35 fF apart, known answers right at every corner (zcs_sample, extracted). |
+| 8.15 | The extracted comparator took 183 ns from threshold to trip against 68.5 ns on the schematic (zcs_comparator, tt, code 16). | Wire on the first stage's high-impedance output: 76 fF of channel wire on out and drain_rail against about 12 fF of devices. With every wire capacitor removed the extraction gave 69.3 ns, so the one device a finger is not the cause. | Open: a re-drawn channel with the legs ending in their pairs and the high-impedance nets on the lowest tracks gave 56 ns in a trial drawing, which needs re-centred offsets and benches that do not probe the comparator's devices by name (pending row extracted-core). |
