@@ -171,9 +171,12 @@ let after = time[1,$&last] ge trise
 let f_after = floor(mean(rising and after)*length(rising) + 0.5)
 echo "packet_set_at_start = $&stuck_at_start"
 echo "packets_after_stuck = $&f_after"
-let energize = v(xdut.gnd_on)/vddc
-let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
-let sample = v(cal_clk)/vbatc
+* The log starts as en rises: before it the run holds the chosen stuck
+* packet, which began before the run and reads as a drain with no energize.
+let from_rise = time ge trise
+let energize = from_rise*v(xdut.gnd_on)/vddc
+let drain = from_rise*(v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+let sample = from_rise*v(cal_clk)/vbatc
 wrdata packets_stuck.txt energize drain sample
 .endc
 .end
