@@ -779,9 +779,11 @@ def draw_rail_switch(layout):
 # precharge and output load at equal distances, because the battery drain's
 # trip moved by more than 25 mV for 2 fF more on one output. Each bleed
 # stands between its half's latch and input, inside the span of its
-# output's track, so neither track grows longer. The rail input and its
-# precharge sit at the right end, and the decision logic after them. The
-# battery record sits with the clock's storage node, which it also loads.
+# output's track, so neither track grows longer. Both bleed gates rise on
+# straps of equal length across the two output tracks to cal_clk, so each
+# output gains the same coupling to it. The rail input and its precharge
+# sit at the right end, and the decision logic after them. The battery
+# record sits with the clock's storage node, which it also loads.
 SAMPLE_ORDER = [
     "xr_trig", "xm_trig_c", "xn_set", "xn_set_zen", "xp_clear",
     "xk_clk_xc", "xk_clk_xpk", "xk_clk_xnk", "xp_mode", "xn_mode",
