@@ -79,6 +79,7 @@ Each note records a design failure met while building the IP: what failed, its c
 | 4.7 | In a debug run at ff_hot one battery packet's whole opening (the comparator's trip, both sections of Mbat, Mdamp and the sample clock) fell into one 7.3 ns step, and the sample latch then sat undecided for 55 ns. | Steps of 20 ns through the end of a drain, and a StrongARM whose lx_sw input fell below threshold while it evaluated, so one output stayed near 0.9 V. | The StrongARM is mended (note 5.5); the step through the opening is left as it is, and no row missed in that run. |
 | 4.8 | The load step gave no value in four of five ss_cold seeds. | The lower edge started relative to the nominal thresholds: seed 1's lower threshold sat about 4 mV lower, and seed 3's upper threshold (+10.4 mV) sat above the +5.2 mV start, so the steering never changed within 0.4 ms. | A bench push of 0.5 mA into the rail until the battery steering, the 10 mA pull from then, and a 0.5 mA pull until the steering change, all bench elements: every seed changes within 26 to 132 us. |
 | 4.9 | zcs_trim's 20 ss_cold samples took about 190 s each. | Every sample ran the known answers and the battery search, which no row judges in a sample run. | Sample runs stop after the rail search: 57 s each (zcs_trim, ss_cold, two samples). |
+| 4.10 | The enable bench counted one wrong packet at ss_cold. | Its stuck run starts on a packet that saw Mgnd before the run, so its log opened with a drain and no energize. | The stuck run's log starts as en rises. |
 
 ## 5 Open failures
 
@@ -89,7 +90,7 @@ Failures met in the sign-off runs of 2026-12-20 (schematic, both trim codes at 1
 | 5.1 | At ff_hot the rail window delivered 21.5 uW to the rail of 55.1 uW drawn from the cell, and the battery drew 1.6 uA while idle, so the harvest windows gave no figure. A 100 us debug run of the rail window at ff_hot showed every packet ending near 0 mA. | Not found yet. | Open. |
 | 5.2 | At ss_cold lx_sw reached 2.16 to 2.52 V in battery drains and fell to -0.21 to -0.53 V after rail drains (harvest, five seeds and the nominal run). | The start of each drain, at 2.3 V/ns, and a damper that closed late and through too much resistance. | Mended by notes 1.7 to 1.10 on the nominal runs of harvest at tt, ss_cold and ff_hot; the seeds are run by the sign-off. |
 | 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | The rail pair's gate goes to the rail when the packet is armed, so the lvt pair sits at zero gate drive between the rail and lx_sw through the energize (39 uA at ff_hot, rail_switch block bench). Holding it at vbat until the drain costs about 16 pJ of gate charge a rail packet. | Open, pending row enable_overlap. |
-| 5.5 | The sample latch's StrongARM held one output near 0.9 V for 55 ns when lx_sw fell below its input threshold during evaluation (note 4.7), and in the load step at tt it held both outputs at 0.85 V and 1.38 V for good, so a battery packet never ended (lower run, 0.4 ms with one sample). | With the lx_sw input off, the output on that side has no path down and no device lifts it, so neither side regenerates; closing Mdamp at the weak section's opening (note 1.10) made lx_sw fall during evaluation more often. | Equal weak pull-ups (0.42 um by 1 um PMOS) on both outputs lift the undriven one: the same load-step start then sampled that packet. Mended. |
+| 5.5 | The sample latch's StrongARM held one output near 0.9 V for 55 ns when lx_sw fell below its input threshold during evaluation (note 4.7), and in the load step at tt it held both outputs at 0.85 V and 1.38 V for good, so a battery packet never ended (lower run, 0.4 ms with one sample). | With the lx_sw input off, the output on that side has no path down and no device lifts it, so neither side regenerates; closing Mdamp at the weak section's opening (note 1.10) made lx_sw fall during evaluation more often. | Equal weak pull-ups (0.42 um by 1 um PMOS) on both outputs lift the undriven one: the same load-step start then sampled that packet. Left on after the decision, they flipped every early reading once Mdamp pulled lx_sw down, and zcs_trim read no trial early at ss_cold at any pull-up length from 1 um to 10 um; cal_clk now switches them off once a decision is made, and zcs_trim's searches are back (rail code 16 at tt and ss_cold). Mended. |
 | 5.4 | lx_sw reached 1.953 V at tt when Mbat took the first battery drain from a 0.525 V cell (enable, en falling runs). | Not confirmed: that drain starts near 8.9 mA, about 20 % above a packet from 0.45 V, so lx_sw slews faster before Mbat closes. | Open. |
 
 ## 6 Cost of a packet
