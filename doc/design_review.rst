@@ -243,9 +243,13 @@ row or run that covers it. Figures come from the schematic.
      - The -0.3 V bound on lx_sw let more than 1.95 V stand across the gate
        oxides whose gates sit at vbat.
      - serious
-     - The bound is vbat less the lowest lx_sw, at most 1.95 V.
+     - The bound is vbat less the lowest lx_sw, at most 1.95 V. A 314 ohm
+       damper closes from the vbat domain at the sample, or as the weak
+       section of Mbat opens after a battery drain, and a 3 pF capacitor on
+       lx_sw slows the start of each drain.
      - Rows lx_sw_low_harvest, lx_sw_low_loadstep and enable_lx_low at every
-       corner.
+       corner, met in the nominal runs; one ss_cold seed in each of harvest
+       and loadstep reaches 2.10 V (pending list).
    * - T5
      - A packet cost about 2600 time points and 13,000 iterations over 569
        transistors.
@@ -269,7 +273,9 @@ row or run that covers it. Figures come from the schematic.
    * - T8
      - The comparator's high-impedance nodes carried no wire estimate.
      - moderate
-     - Wire estimates on those nodes, then the drawn blocks extracted.
+     - The comparator is drawn and judged on its extraction; LVS refuses
+       ideal capacitors, so the drawn cells carry no wire estimates, and the
+       whole circuit on the extraction is pending (extracted-core).
      - Bench zcs_comparator and the drawn core (signoff/zcs_core.toml).
    * - T9
      - The binary trim DAC's mid-scale carry had about 0.6 LSB sigma of DNL.
