@@ -124,19 +124,20 @@ Each block's shortest bench ran once at five crossed corners; doc/crossed_corner
 
 ### 2.8 Run times
 
-The last sign-off run (`.ci/run` on a clean clone, 8 cores) took 2834 s of wall time and printed 15,945 s (4.4 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1935 s of it and its planted fault 148 s. The table below gives the summed wall time of each bench's runs in the run before it, with up to eight runs and other work sharing the machine, so it bounds their CPU time from above.
+The sign-off run of this release (`.ci/run` on a clean clone, 8 cores) took 2433 s of wall time and printed 12,383 s (3.4 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1387 s of it and its planted fault 203 s. The table below gives the summed wall time of each bench's runs in that run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
 
 | Bench | Runs | Summed wall time | Mean a run |
 |---|---|---|---|
-| harvest | 8 | 4253 s | 532 s |
-| loadstep | 8 | 6529 s | 816 s |
-| zcs_trim | 23 | 4356 s | 189 s |
-| enable | 3 | 680 s | 227 s |
-| idle | 3 | 29 s | 10 s |
-| trim_dac (drawn core) | 23 | 359 s | 16 s |
-| zcs_comparator (drawn core, extracted) | 3 | 2377 s | 792 s |
+| harvest | 8 | 2970 s | 371 s |
+| loadstep | 8 | 4846 s | 605 s |
+| zcs_trim | 23 | 1793 s | 77 s |
+| enable | 3 | 729 s | 243 s |
+| idle | 3 | 30 s | 10 s |
+| trim_dac (drawn core) | 23 | 382 s | 16 s |
+| zcs_comparator (drawn core, extracted) | 3 | 2017 s | 672 s |
+| rail_switch and zcs_sample (drawn core, extracted) | 4 | 125 s | 31 s |
 
-The 4.4 CPU hours stand against the plan's 3 hours for this milestone, so CI fits its 120 minutes on this 8-core machine but not on two cores (pending row ci-time). Four load-step seeds ran their whole 0.4 ms without a steering change (section 2.2) and the extracted comparator bench runs 13 minutes a corner.
+The 3.4 CPU hours stand against the plan's 3 hours for this milestone, so CI fits its 120 minutes on this 8-core machine but not on two cores (pending row ci-time). The load-step seeds now meet their own thresholds instead of running out their 0.4 ms, and zcs_trim's seeds run only the rail search; the extracted comparator bench still runs 11 minutes a corner.
 
 ## 3 Tools
 
