@@ -94,7 +94,7 @@ The search codes and the zcs_trimmed row come from the schematic; the specificat
 | Newton iterations a packet | 10,676 | 4540 |
 | Device evaluations a packet | 6.07 million | 2.44 million |
 
-Both come from `make cost` at tt on the schematic. The plan's aim of a third of the first cut is not reached (pending row packet-cost); the design notes, section 6, give every step.
+Both come from `make cost` at tt on the schematic. The plan's aim of a third of the first cut is not reached (pending row packet-cost); the design notes, section 6, give every step. A whole rail cycle at tt (`make cycle`) ran over 160 CPU minutes on this day without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 
