@@ -210,7 +210,9 @@ xshdm damp_on  damp_high damp_low rail vbat vss level_shifter
 * weak section seen on in this packet: set while its gate is low, cleared
 * while zen is low, so set and clear exclude each other. The stored node
 * rests low, so the keeper's output PMOS is on while idle; a node resting
-* high leaked 18 nA through it at ff_hot.
+* high leaked 18 nA through it at ff_hot. This inverter and hold_n's are
+* drawn out here, not gate_inv, so that their PMOS can be 0.18 um long:
+* hold_n rests low, and zen_n is low through every packet.
 xpzi  zen_n     zen      vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
 xnzi  zen_n     zen      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
