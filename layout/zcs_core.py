@@ -34,6 +34,7 @@ WELL_GAP = 0.90      # between two wells, for 1.27 um of nwell spacing
 STRAP = 0.30         # metal2 strap width
 TRACK = 0.34         # metal3 track width
 TRACK_PITCH = 0.70
+APART_GAP = 2        # empty tracks beside a net kept apart
 
 
 class Cell:
@@ -303,13 +304,14 @@ def finger_count(entry):
     return int(last) - int(first) + 1 if last else 1
 
 
-def draw_cell(layout, name, schematic, order, ports):
+def draw_cell(layout, name, schematic, order, ports, apart=()):
     """Places the devices of one schematic in order and routes the channel.
 
     The devices come from the schematic itself, so the drawing cannot drift
     from it. Every terminal rises on its own metal2 strap into a channel
     above the row, where each net owns one metal3 track, so a strap can only
-    meet its own net's track.
+    meet its own net's track. The nets in apart take the lowest tracks, in
+    their given order, each with empty tracks on both sides.
     """
     sources = [ROOT / "cells" / "gates.spice", ROOT / "cells" / schematic]
     devices = {d[0]: d for d in flatten(read_subcircuits(sources), name)}
@@ -364,7 +366,13 @@ def draw_cell(layout, name, schematic, order, ports):
     floor = cell.bbox().top + 1.0
     nets = sorted({p[2] for p in cell.pins},
                   key=lambda n: min(p[0] for p in cell.pins if p[2] == n))
-    track = {net: floor + i * TRACK_PITCH for i, net in enumerate(nets)}
+    track, level = {}, 0
+    for net in [n for n in apart if n in nets]:
+        track[net] = floor + level * TRACK_PITCH
+        level += 1 + APART_GAP
+    for net in [n for n in nets if n not in track]:
+        track[net] = floor + level * TRACK_PITCH
+        level += 1
     for px, py, net in cell.pins:
         cell.box("met2", px - STRAP / 2, py - 0.16, px + STRAP / 2, track[net] + 0.2)
         cell.square("via2", px, track[net], 0.2)
@@ -380,7 +388,7 @@ def draw_cell(layout, name, schematic, order, ports):
 
     # ports that no device uses get a labelled stub on a track of their own
     for i, net in enumerate(sorted(set(ports) - set(nets))):
-        y = floor + (len(nets) + i) * TRACK_PITCH
+        y = floor + (level + i) * TRACK_PITCH
         cell.box("met3", 0, y - TRACK / 2, 2.0, y + TRACK / 2)
         label = db.DText(net, db.DTrans(db.DVector(0.17, y)))
         cell.cell.shapes(layout.layer(*LAYERS["met3_label"])).insert(label)
@@ -389,13 +397,13 @@ def draw_cell(layout, name, schematic, order, ports):
 
 
 def main(folder, names):
-    for name, (schematic, order) in CELLS.items():
+    for name, (schematic, order, *apart) in CELLS.items():
         if names and name not in names:
             continue
         layout = db.Layout()
         layout.dbu = 0.001
         ports = read_subcircuits([ROOT / "cells" / schematic])[name][0]
-        draw_cell(layout, name, schematic, order, ports)
+        draw_cell(layout, name, schematic, order, ports, *apart)
         Path(folder).mkdir(parents=True, exist_ok=True)
         layout.write(str(Path(folder) / f"{name}.gds"))
 
@@ -447,10 +455,17 @@ BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xpb_in", "xrb_sense", "xnb_fix",
                "xnb_fix_on", "xpb_hold", "xmb_sense@0", "xmb_ref@0",
                "xmb_ref@1", "xmb_sense@1", "xrb_ref~", "xpb_feed"]
 
+# High-impedance and bias nets take the lowest tracks, spaced apart, so
+# their straps are short and no switching net runs beside them. Each leg's
+# output and reference lie apart, with a net of the other leg between them.
+QUIET = ["gate_rail", "drain_rail", "out", "nb", "reference", "gate_bat",
+         "drain_bat", "tail2", "stage2", "bias_p", "mirror"]
+
 CELLS = {
     "trim_dac": ("trim_dac.spice", DAC_ORDER),
     "zero_current_comparator": ("zero_current_comparator.spice",
-                                RAIL_LEG + SINKS + SECOND_STAGE + BATTERY_LEG),
+                                RAIL_LEG + SINKS + SECOND_STAGE + BATTERY_LEG,
+                                QUIET),
 }
 
 if __name__ == "__main__":
