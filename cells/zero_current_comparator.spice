@@ -96,12 +96,13 @@ xnb_out    drain_bat  en_bat     out        vss  sky130_fd_pr__nfet_01v8
 * Shared sinks, 20 units (about 1.1 uA) each
 * ------------------------------------------------------------------------------
 * The trip point is out equal to reference, where both halves of the leg
-* in use see the same voltages at every corner. Half-micron fingers of 1 um
-* length keep the bias line light (see the kick cancel below).
+* in use see the same voltages at every corner. Four 2.5 um fingers keep
+* the interleaved pair 11 um long, since out and reference cross it and
+* their wire sets the delay; half-micron fingers drew it 52 um long.
 xn_ref     reference  nb         vss        vss  sky130_fd_pr__nfet_01v8
-+          w=10 l=1 nf=20 ad=1.59 as=1.59 pd=17.4 ps=17.4
++          w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 xn_out     out        nb         vss        vss  sky130_fd_pr__nfet_01v8
-+          w=10 l=1 nf=20 ad=1.59 as=1.59 pd=17.4 ps=17.4
++          w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 
 * ------------------------------------------------------------------------------
 * Bias kick cancel

@@ -304,6 +304,37 @@ def finger_count(entry):
     return int(last) - int(first) + 1 if last else 1
 
 
+def pack_tracks(pins, apart):
+    """Returns net -> track and the track count of a packed channel.
+
+    Nets whose spans do not overlap share a track. The nets in apart are
+    placed first, lowest, and keep APART_GAP free tracks on both sides
+    along their span, so no other net runs beside them.
+    """
+    spans = {}
+    for px, _, net in pins:
+        low, high = spans.get(net, (px, px))
+        spans[net] = (min(low, px), max(high, px))
+    rest = sorted((n for n in spans if n not in apart), key=lambda n: spans[n][0])
+    taken = {}                                   # track -> [(x1, x2)]
+    track = {}
+
+    def free(level, x1, x2):
+        return level >= 0 and all(x2 < a or x1 > b for a, b in taken.get(level, []))
+
+    for net in [n for n in apart if n in spans] + rest:
+        gap = APART_GAP if net in apart else 0
+        x1, x2 = spans[net][0] - 0.8, spans[net][1] + 0.8
+        level = 0
+        while not all(free(k, x1, x2) or k < 0
+                      for k in range(level - gap, level + gap + 1)):
+            level += 1
+        for k in range(level - gap, level + gap + 1):
+            taken.setdefault(k, []).append((x1, x2))
+        track[net] = level
+    return track, max(track.values()) + 1 + APART_GAP
+
+
 def draw_cell(layout, name, schematic, order, ports, apart=()):
     """Places the devices of one schematic in order and routes the channel.
 
@@ -366,13 +397,12 @@ def draw_cell(layout, name, schematic, order, ports, apart=()):
     floor = cell.bbox().top + 1.0
     nets = sorted({p[2] for p in cell.pins},
                   key=lambda n: min(p[0] for p in cell.pins if p[2] == n))
-    track, level = {}, 0
-    for net in [n for n in apart if n in nets]:
-        track[net] = floor + level * TRACK_PITCH
-        level += 1 + APART_GAP
-    for net in [n for n in nets if n not in track]:
-        track[net] = floor + level * TRACK_PITCH
-        level += 1
+    if apart:
+        track, level = pack_tracks(cell.pins, apart)
+        track = {net: floor + t * TRACK_PITCH for net, t in track.items()}
+    else:
+        track = {net: floor + i * TRACK_PITCH for i, net in enumerate(nets)}
+        level = len(nets)
     for px, py, net in cell.pins:
         cell.box("met2", px - STRAP / 2, py - 0.16, px + STRAP / 2, track[net] + 0.2)
         cell.square("via2", px, track[net], 0.2)
@@ -435,31 +465,34 @@ DAC_ORDER = ([f"xr_{s}" for s in DAC_SWITCHES]
              + common_centroid(DAC_HALF, ["xu_or1", "xu_mid", "xu_and1"])
              + [f"xb_{s}" for s in DAC_SWITCHES[::-1]])
 
-# Each leg is mirrored about its input pair (ABBA, dummy gates outside), so
-# the lx_sw side and the output side reach the pair over equal wires. The
-# hold switch and the fixed sink of the lx_sw side sit between the pair and
-# its resistor for the same reason, the sink next to its switch, because its
-# drain idles at vss and its charge kicks the leg when the leg turns on.
-# A trailing ~ turns a resistor end for end. The shared sinks interleave on
-# one diffusion, with the second stage beside them.
-RAIL_LEG = ["xpr_feed", "xrr_ref", "xmr_ref@0", "xmr_sense@0", "xmr_sense@1",
-            "xmr_ref@1", "xpr_hold", "xnr_fix_on", "xnr_fix", "xrr_sense~",
-            "xpr_in", "xnr_ref_on", "xnr_out"]
+# Each leg ends in its input pair (ABBA, dummy gates outside), with the
+# switches to the shared sinks beside it, so the high-impedance drain and
+# gate nets stay a few microns long. Both resistors lie on the outer side,
+# where the longer wires land on the pair's sources, which the resistors
+# drive at tens of kilohms. The hold switch and the fixed sink of the lx_sw
+# side sit between the pair and its resistor, the sink next to its switch,
+# because its drain idles at vss and its charge kicks the leg when the leg
+# turns on. A trailing ~ turns a resistor end for end. The shared sinks
+# interleave on one diffusion, with the second stage beside them.
+RAIL_LEG = ["xpr_feed", "xrr_ref", "xpr_in", "xrr_sense", "xpr_hold",
+            "xnr_fix_on", "xnr_fix", "xmr_ref@0", "xmr_sense@0",
+            "xmr_sense@1", "xmr_ref@1", "xnr_ref_on", "xnr_out"]
 SINKS = ["xn_ref|xn_out"]
 SECOND_STAGE = ["xp_in_ref", "xp_in_out", "xp_tail", "xn_mirror",
                 "xn_mirror_off", "xn_load", "xn_stage_off", "xn_stage3",
                 "xp_stage3", "xp_stage3_off", "xp_diode", "xp_bias_off",
                 "xn_diode_on", "xn_diode", "xs_trip_xp1", "xs_trip_xp2",
                 "xs_trip_xp3", "xs_trip_xn1", "xs_trip_xn2", "xs_trip_xn3"]
-BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xpb_in", "xrb_sense", "xnb_fix",
-               "xnb_fix_on", "xpb_hold", "xmb_sense@0", "xmb_ref@0",
-               "xmb_ref@1", "xmb_sense@1", "xrb_ref~", "xpb_feed"]
+BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xmb_sense@0", "xmb_ref@0",
+               "xmb_ref@1", "xmb_sense@1", "xnb_fix", "xnb_fix_on",
+               "xpb_hold", "xrb_sense~", "xpb_in", "xrb_ref~", "xpb_feed"]
 
 # High-impedance and bias nets take the lowest tracks, spaced apart, so
 # their straps are short and no switching net runs beside them. Each leg's
 # output and reference lie apart, with a net of the other leg between them.
 QUIET = ["gate_rail", "drain_rail", "out", "nb", "reference", "gate_bat",
-         "drain_bat", "tail2", "stage2", "bias_p", "mirror"]
+         "drain_bat", "tail2", "stage2", "bias_p", "mirror", "sense_rail",
+         "tap_rail", "sense_bat", "tap_bat"]
 
 CELLS = {
     "trim_dac": ("trim_dac.spice", DAC_ORDER),
