@@ -316,21 +316,23 @@ def pack_tracks(pins, apart):
         low, high = spans.get(net, (px, px))
         spans[net] = (min(low, px), max(high, px))
     rest = sorted((n for n in spans if n not in apart), key=lambda n: spans[n][0])
-    taken = {}                                   # track -> [(x1, x2)]
+    used, kept = {}, {}                 # track -> [(x1, x2)] of nets, of gaps
     track = {}
 
-    def free(level, x1, x2):
-        return level >= 0 and all(x2 < a or x1 > b for a, b in taken.get(level, []))
+    def clear(spans_at, level, x1, x2):
+        return all(x2 < a or x1 > b for a, b in spans_at.get(level, []))
 
     for net in [n for n in apart if n in spans] + rest:
         gap = APART_GAP if net in apart else 0
         x1, x2 = spans[net][0] - 0.8, spans[net][1] + 0.8
         level = 0
-        while not all(free(k, x1, x2) or k < 0
-                      for k in range(level - gap, level + gap + 1)):
+        while not (clear(used, level, x1, x2) and clear(kept, level, x1, x2)
+                   and all(clear(used, k, x1, x2)
+                           for k in range(level - gap, level + gap + 1))):
             level += 1
+        used.setdefault(level, []).append((x1, x2))
         for k in range(level - gap, level + gap + 1):
-            taken.setdefault(k, []).append((x1, x2))
+            kept.setdefault(k, []).append((x1, x2))
         track[net] = level
     return track, max(track.values()) + 1 + APART_GAP
 
@@ -487,12 +489,12 @@ BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xmb_sense@0", "xmb_ref@0",
                "xmb_ref@1", "xmb_sense@1", "xnb_fix", "xnb_fix_on",
                "xpb_hold", "xrb_sense~", "xpb_in", "xrb_ref~", "xpb_feed"]
 
-# High-impedance and bias nets take the lowest tracks, spaced apart, so
-# their straps are short and no switching net runs beside them. Each leg's
-# output and reference lie apart, with a net of the other leg between them.
-QUIET = ["gate_rail", "drain_rail", "out", "nb", "reference", "gate_bat",
-         "drain_bat", "tail2", "stage2", "bias_p", "mirror", "sense_rail",
-         "tap_rail", "sense_bat", "tap_bat"]
+# High-impedance and bias nets take the lowest tracks, the slowest first,
+# spaced apart, so their straps are short and no switching net runs beside
+# them.
+QUIET = ["out", "drain_rail", "drain_bat", "stage2", "stage3", "reference",
+         "gate_rail", "gate_bat", "mirror", "tail2", "bias_p", "nb",
+         "sense_rail", "tap_rail", "sense_bat", "tap_bat"]
 
 CELLS = {
     "trim_dac": ("trim_dac.spice", DAC_ORDER),
