@@ -118,7 +118,7 @@ xc_cancel  nb         en_n       sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 * PMOS pair of out against reference, stage2 high when out is lower
 * tail 1 uA, mirrored 4:1 from the bias diode
 xp_tail    tail2      bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=8 l=2   ad=2.32 as=2.32 pd=16.6 ps=16.6
++          w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 * small, because out is slewed by the input imbalance alone, and the first
 * stage's gain makes this pair's offset negligible
 xp_in_out  stage2     out        tail2      tail2 sky130_fd_pr__pfet_01v8_lvt
@@ -130,9 +130,11 @@ xn_mirror  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8
 xn_load    stage2     mirror     vss        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail bias diode, 250 nA
+* Tail bias diode, 250 nA. bias_p idles at vbat and the diode current
+* alone pulls it down at enable, so the gates on it are 1 um long: at 2 um
+* they held the second stage off for 500 ns at ss_cold, past the trip.
 xp_diode   bias_p     bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
++          w=1 l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_diode_on bias_p    en         sink_diode vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_diode   sink_diode nb         vss        vss  sky130_fd_pr__nfet_01v8
@@ -142,7 +144,7 @@ xn_diode   sink_diode nb         vss        vss  sky130_fd_pr__nfet_01v8
 xn_stage3  stage3     stage2     vss        vss  sky130_fd_pr__nfet_01v8
 +          w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp_stage3  stage3     bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
++          w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Idle: tail off, mirror and stage2 held low, stage3 high. Holding stage2
 * high instead would feed the pair backwards from stage2 into the mirror.
