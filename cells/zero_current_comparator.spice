@@ -49,11 +49,13 @@ xmr_sense  drain_rail gate_rail  sense_rail sense_rail sky130_fd_pr__pfet_01v8_l
 xnr_ref_on gate_rail  en_rail    reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mid-scale offset, 21 units, on the lx_sw side
+* Offset of 30 units on the lx_sw side, so the search lands near code 20
+* at tt and 10 at ss_cold on the extracted cell, whose wires delay the
+* trip by about 80 ns more than the devices alone.
 xnr_fix_on sense_rail en_rail    sink_rail_fix  vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr_fix    sink_rail_fix nb      vss        vss  sky130_fd_pr__nfet_01v8
-+          w=10.5 l=1 nf=21 ad=1.65 as=1.65 pd=18.1 ps=18.1
++          w=15 l=1 nf=30 ad=2.36 as=2.36 pd=25.9 ps=25.9
 
 xnr_out    drain_rail en_rail    out        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,11 +85,26 @@ xmb_sense  drain_bat  gate_bat   sense_bat  sense_bat  sky130_fd_pr__pfet_01v8
 xnb_ref_on gate_bat   en_bat     reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mid-scale offset, 30 units, so code 16 takes up the delay at tt
+* Offset of 48 units on the lx_sw side. The battery drain lasts about
+* 130 ns, which is the trip delay of this leg near its threshold, so the
+* offset puts lx_sw well past the threshold when the drain starts and the
+* code sets how fast drain_bat falls from vbat.
 xnb_fix_on sense_bat  en_bat     sink_bat_fix   vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_fix    sink_bat_fix nb       vss        vss  sky130_fd_pr__nfet_01v8
-+          w=15 l=1 nf=30 ad=2.33 as=2.33 pd=25.4 ps=25.4
++          w=24 l=1 nf=48 ad=3.73 as=3.73 pd=40.6 ps=40.6
+
+* Battery-mode sinks, 20 units each on the leg side of its switches, so
+* this leg runs at twice the rail leg's current and slews drain_bat twice
+* as fast. The rail leg keeps its current for headroom at a 0.95 V rail.
+xnb_gate_on   gate_bat   en_bat  sink_gate_bat  vss sky130_fd_pr__nfet_01v8
++             w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb_gate_sink sink_gate_bat nb   vss            vss sky130_fd_pr__nfet_01v8
++             w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
+xnb_drain_on  drain_bat  en_bat  sink_drain_bat vss sky130_fd_pr__nfet_01v8
++             w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb_drain_sink sink_drain_bat nb vss            vss sky130_fd_pr__nfet_01v8
++             w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 
 xnb_out    drain_bat  en_bat     out        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -485,7 +485,8 @@ SECOND_STAGE = ["xp_in_ref", "xp_in_out", "xp_tail", "xn_mirror",
                 "xp_stage3", "xp_stage3_off", "xp_diode", "xp_bias_off",
                 "xn_diode_on", "xn_diode", "xs_trip_xp1", "xs_trip_xp2",
                 "xs_trip_xp3", "xs_trip_xn1", "xs_trip_xn2", "xs_trip_xn3"]
-BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xmb_sense@0", "xmb_ref@0",
+BATTERY_LEG = ["xnb_out", "xnb_ref_on", "xnb_drain_on", "xnb_gate_on",
+               "xnb_gate_sink|xnb_drain_sink", "xmb_sense@0", "xmb_ref@0",
                "xmb_ref@1", "xmb_sense@1", "xnb_fix", "xnb_fix_on",
                "xpb_hold", "xrb_sense~", "xpb_in", "xrb_ref~", "xpb_feed"]
 
