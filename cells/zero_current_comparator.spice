@@ -49,13 +49,13 @@ xmr_sense  drain_rail gate_rail  sense_rail sense_rail sky130_fd_pr__pfet_01v8_l
 xnr_ref_on gate_rail  en_rail    reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Offset of 30 units on the lx_sw side, so the search lands near code 20
+* Offset of 26 units on the lx_sw side, so the search lands near code 20
 * at tt and 10 at ss_cold on the extracted cell, whose wires delay the
 * trip by about 80 ns more than the devices alone.
 xnr_fix_on sense_rail en_rail    sink_rail_fix  vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr_fix    sink_rail_fix nb      vss        vss  sky130_fd_pr__nfet_01v8
-+          w=15 l=1 nf=30 ad=2.36 as=2.36 pd=25.9 ps=25.9
++          w=13 l=1 nf=26 ad=2.04 as=2.04 pd=22.4 ps=22.4
 
 xnr_out    drain_rail en_rail    out        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -85,14 +85,14 @@ xmb_sense  drain_bat  gate_bat   sense_bat  sense_bat  sky130_fd_pr__pfet_01v8
 xnb_ref_on gate_bat   en_bat     reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Offset of 48 units on the lx_sw side. The battery drain lasts about
+* Offset of 44 units on the lx_sw side. The battery drain lasts about
 * 130 ns, which is the trip delay of this leg near its threshold, so the
 * offset puts lx_sw well past the threshold when the drain starts and the
 * code sets how fast drain_bat falls from vbat.
 xnb_fix_on sense_bat  en_bat     sink_bat_fix   vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_fix    sink_bat_fix nb       vss        vss  sky130_fd_pr__nfet_01v8
-+          w=24 l=1 nf=48 ad=3.73 as=3.73 pd=40.6 ps=40.6
++          w=22 l=1 nf=44 ad=3.42 as=3.42 pd=37.3 ps=37.3
 
 * Battery-mode sinks, 20 units each on the leg side of its switches, so
 * this leg runs at twice the rail leg's current and slews drain_bat twice
@@ -133,9 +133,9 @@ xc_cancel  nb         en_n       sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 * Second stage, vbat
 * ------------------------------------------------------------------------------
 * PMOS pair of out against reference, stage2 high when out is lower
-* tail 1 uA, mirrored 4:1 from the bias diode
+* tail 2 uA, mirrored 8:1 from the bias diode, for the wire on stage2
 xp_tail    tail2      bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=4 l=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
++          w=8 l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
 * small, because out is slewed by the input imbalance alone, and the first
 * stage's gain makes this pair's offset negligible
 xp_in_out  stage2     out        tail2      tail2 sky130_fd_pr__pfet_01v8_lvt
@@ -159,7 +159,7 @@ xn_diode   sink_diode nb         vss        vss  sky130_fd_pr__nfet_01v8
 
 * third stage to full vbat swing, stage3 low on a trip, 500 nA load
 xn_stage3  stage3     stage2     vss        vss  sky130_fd_pr__nfet_01v8
-+          w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
++          w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp_stage3  stage3     bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
 +          w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -5,7 +5,7 @@ zero-current comparator block testbench
 .include ../../cells/zero_current_comparator.spice
 .include ../../cells/trim_dac.spice
 
-.param mode=0 code=16 enable=1 start=1 slope=0.15e6
+.param mode=0 code=16 enable=1 start=1 slope=0.15e6 tgo=10n
 .param b4={floor(code/16)} b3={floor(code/8)-2*floor(code/16)}
 .param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
 .param b0={code-2*floor(code/2)}
@@ -22,7 +22,7 @@ vrail  rail   0 {vdd}
 vbat   vbat   0 {vbat}
 vctl   vctl   0 {vdd}
 vlx    lx_base 0 {vdd}
-vramp  lx_sw  lx_base pwl(0 0 20n 0 1020n {-slope*1u})
+vramp  lx_sw  lx_base pwl(0 0 {tgo+10n} 0 {tgo+1010n} {-slope*1u})
 izcs   vctl   nb 100n
 xbias1 nb nb mid 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=4 ad=0.29 as=0.435
 +      pd=3.16 ps=4.74
@@ -53,11 +53,11 @@ rb2    b2_s   b2 1k
 rb1    b1_s   b1 1k
 rb0    b0_s   b0 1k
 
-* the drain command follows enable, so the inputs are switched in
-vgo    go_s   0 pwl(0 {vbat*enable*start} 10n {vbat*enable*start}
-+                   10.2n {vbat*enable})
-vgon   gon_s  0 pwl(0 {vbat*(1-enable*start)} 10n {vbat*(1-enable*start)}
-+                   10.2n {vbat*(1-enable)})
+* the drain command rises at tgo, so the inputs are switched in
+vgo    go_s   0 pwl(0 {vbat*enable*start} {tgo} {vbat*enable*start}
++                   {tgo+0.2n} {vbat*enable})
+vgon   gon_s  0 pwl(0 {vbat*(1-enable*start)} {tgo} {vbat*(1-enable*start)}
++                   {tgo+0.2n} {vbat*(1-enable)})
 rgo    go_s   go   1k
 rgon   gon_s  go_n 1k
 xcmp   lx_sw rail vbat 0 nb en en_rail en_bat go go_n
@@ -94,6 +94,8 @@ let rail_step_mv = 0
 let bat_step_mv = 0
 let rail_delay_ns = 0
 let bat_delay_ns = 0
+let rail_drain_delay_ns = 0
+let bat_drain_delay_ns = 0
 let v_start = 0
 let t_cross = 0
 
@@ -125,8 +127,8 @@ let rail_code31_mv = (v_trip - vddc)*1e3
 alterparam mode = 1
 alterparam code = 0
 reset
-let lo = vbatc - 0.04
-let hi = vbatc + 0.04
+let lo = vbatc - 0.02
+let hi = vbatc + 0.07
 dc vlx $&lo $&hi 0.0001
 meas dc v_trip when v(trip)=$&half cross=last
 let bat_code0_mv = (v_trip - vbatc)*1e3
@@ -170,6 +172,30 @@ tran 0.2n 800n
 meas tran t_trip when v(trip)=$&half rise=1
 let t_cross = 20e-9 + 0.01/0.073e6
 let bat_delay_ns = (t_trip - t_cross)*1e9
+
+* Drain delays: as above, but the drain starts 390 ns after enable, as in
+* a packet, so the bias has settled and only the inputs are switched in.
+alterparam tgo = 400n
+alterparam mode = 0
+alterparam slope = 0.15e6
+let v_start = vddc + rail_code16_mv/1000 + 0.03
+reset
+alter vlx dc = $&v_start
+tran 0.2n 1400n
+meas tran t_trip when v(trip)=$&half rise=1
+let t_cross = 410e-9 + 0.03/0.15e6
+let rail_drain_delay_ns = (t_trip - t_cross)*1e9
+
+alterparam mode = 1
+alterparam slope = 0.073e6
+let v_start = vbatc + bat_code16_mv/1000 + 0.01
+reset
+alter vlx dc = $&v_start
+tran 0.2n 1200n
+meas tran t_trip when v(trip)=$&half rise=1
+let t_cross = 410e-9 + 0.01/0.073e6
+let bat_drain_delay_ns = (t_trip - t_cross)*1e9
+alterparam tgo = 10n
 alterparam start = 1
 alterparam slope = 0.15e6
 
@@ -212,6 +238,8 @@ let bat_step_mv = (bat_code0_mv - bat_code31_mv)/31
 echo "bat_step_mv = $&bat_step_mv"
 echo "rail_delay_ns = $&rail_delay_ns"
 echo "bat_delay_ns = $&bat_delay_ns"
+echo "rail_drain_delay_ns = $&rail_drain_delay_ns"
+echo "bat_drain_delay_ns = $&bat_drain_delay_ns"
 echo "rail_mode_rail_ua = $&rail_leg_ua"
 echo "rail_mode_lx_ua = $&rail_lx_ua"
 echo "rail_mode_vbat_ua = $&rail_vbat_ua"
