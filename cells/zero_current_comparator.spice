@@ -157,7 +157,8 @@ xn_diode_on bias_p    en         sink_diode vss  sky130_fd_pr__nfet_01v8
 xn_diode   sink_diode nb         vss        vss  sky130_fd_pr__nfet_01v8
 +          w=2.5 l=1 nf=5 ad=0.507 as=0.507 pd=5.53 ps=5.53
 
-* third stage to full vbat swing, stage3 low on a trip, 500 nA load
+* third stage to full vbat swing, stage3 low on a trip, 500 nA load,
+* pull-down twice the minimum, so stage2 need not rise far to beat the load
 xn_stage3  stage3     stage2     vss        vss  sky130_fd_pr__nfet_01v8
 +          w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp_stage3  stage3     bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
