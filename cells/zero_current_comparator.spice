@@ -49,13 +49,13 @@ xmr_sense  drain_rail gate_rail  sense_rail sense_rail sky130_fd_pr__pfet_01v8_l
 xnr_ref_on gate_rail  en_rail    reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Offset of 26 units on the lx_sw side, so the search lands near code 20
-* at tt and 10 at ss_cold on the extracted cell, whose wires delay the
+* Offset of 29 units on the lx_sw side, so the search lands near code 18
+* at tt and 12 at ss_cold on the extracted cell, whose wires delay the
 * trip by about 80 ns more than the devices alone.
 xnr_fix_on sense_rail en_rail    sink_rail_fix  vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr_fix    sink_rail_fix nb      vss        vss  sky130_fd_pr__nfet_01v8
-+          w=13 l=1 nf=26 ad=2.04 as=2.04 pd=22.4 ps=22.4
++          w=14.5 l=1 nf=29 ad=2.28 as=2.28 pd=25.0 ps=25.0
 
 xnr_out    drain_rail en_rail    out        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
