@@ -49,11 +49,13 @@ xmr_sense  drain_rail gate_rail  sense_rail sense_rail sky130_fd_pr__pfet_01v8_l
 xnr_ref_on gate_rail  en_rail    reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mid-scale offset, 21 units, on the lx_sw side
+* Offset of 29 units on the lx_sw side, so the search lands near code 18
+* at tt and 12 at ss_cold on the extracted cell, whose wires delay the
+* trip by about 80 ns more than the devices alone.
 xnr_fix_on sense_rail en_rail    sink_rail_fix  vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnr_fix    sink_rail_fix nb      vss        vss  sky130_fd_pr__nfet_01v8
-+          w=10.5 l=1 nf=21 ad=1.65 as=1.65 pd=18.1 ps=18.1
++          w=14.5 l=1 nf=29 ad=2.28 as=2.28 pd=25.0 ps=25.0
 
 xnr_out    drain_rail en_rail    out        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,11 +85,26 @@ xmb_sense  drain_bat  gate_bat   sense_bat  sense_bat  sky130_fd_pr__pfet_01v8
 xnb_ref_on gate_bat   en_bat     reference  vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mid-scale offset, 30 units, so code 16 takes up the delay at tt
+* Offset of 44 units on the lx_sw side. The battery drain lasts about
+* 130 ns, which is the trip delay of this leg near its threshold, so the
+* offset puts lx_sw well past the threshold when the drain starts and the
+* code sets how fast drain_bat falls from vbat.
 xnb_fix_on sense_bat  en_bat     sink_bat_fix   vss sky130_fd_pr__nfet_01v8
 +          w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb_fix    sink_bat_fix nb       vss        vss  sky130_fd_pr__nfet_01v8
-+          w=15 l=1 nf=30 ad=2.33 as=2.33 pd=25.4 ps=25.4
++          w=22 l=1 nf=44 ad=3.42 as=3.42 pd=37.3 ps=37.3
+
+* Battery-mode sinks, 20 units each on the leg side of its switches, so
+* this leg runs at twice the rail leg's current and slews drain_bat twice
+* as fast. The rail leg keeps its current for headroom at a 0.95 V rail.
+xnb_gate_on   gate_bat   en_bat  sink_gate_bat  vss sky130_fd_pr__nfet_01v8
++             w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb_gate_sink sink_gate_bat nb   vss            vss sky130_fd_pr__nfet_01v8
++             w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
+xnb_drain_on  drain_bat  en_bat  sink_drain_bat vss sky130_fd_pr__nfet_01v8
++             w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb_drain_sink sink_drain_bat nb vss            vss sky130_fd_pr__nfet_01v8
++             w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 
 xnb_out    drain_bat  en_bat     out        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -96,12 +113,13 @@ xnb_out    drain_bat  en_bat     out        vss  sky130_fd_pr__nfet_01v8
 * Shared sinks, 20 units (about 1.1 uA) each
 * ------------------------------------------------------------------------------
 * The trip point is out equal to reference, where both halves of the leg
-* in use see the same voltages at every corner. Half-micron fingers of 1 um
-* length keep the bias line light (see the kick cancel below).
+* in use see the same voltages at every corner. Four 2.5 um fingers keep
+* the interleaved pair 11 um long, since out and reference cross it and
+* their wire sets the delay; half-micron fingers drew it 52 um long.
 xn_ref     reference  nb         vss        vss  sky130_fd_pr__nfet_01v8
-+          w=10 l=1 nf=20 ad=1.59 as=1.59 pd=17.4 ps=17.4
++          w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 xn_out     out        nb         vss        vss  sky130_fd_pr__nfet_01v8
-+          w=10 l=1 nf=20 ad=1.59 as=1.59 pd=17.4 ps=17.4
++          w=10 l=1 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7
 
 * ------------------------------------------------------------------------------
 * Bias kick cancel
@@ -115,9 +133,9 @@ xc_cancel  nb         en_n       sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 * Second stage, vbat
 * ------------------------------------------------------------------------------
 * PMOS pair of out against reference, stage2 high when out is lower
-* tail 1 uA, mirrored 4:1 from the bias diode
+* tail 2 uA, mirrored 8:1 from the bias diode, for the wire on stage2
 xp_tail    tail2      bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=8 l=2   ad=2.32 as=2.32 pd=16.6 ps=16.6
++          w=8 l=1   ad=2.32 as=2.32 pd=16.6 ps=16.6
 * small, because out is slewed by the input imbalance alone, and the first
 * stage's gain makes this pair's offset negligible
 xp_in_out  stage2     out        tail2      tail2 sky130_fd_pr__pfet_01v8_lvt
@@ -129,19 +147,22 @@ xn_mirror  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8
 xn_load    stage2     mirror     vss        vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tail bias diode, 250 nA
+* Tail bias diode, 250 nA. bias_p idles at vbat and the diode current
+* alone pulls it down at enable, so the gates on it are 1 um long: at 2 um
+* they held the second stage off for 500 ns at ss_cold, past the trip.
 xp_diode   bias_p     bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=2 l=2   ad=0.58 as=0.58 pd=4.58 ps=4.58
++          w=1 l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_diode_on bias_p    en         sink_diode vss  sky130_fd_pr__nfet_01v8
 +          w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn_diode   sink_diode nb         vss        vss  sky130_fd_pr__nfet_01v8
 +          w=2.5 l=1 nf=5 ad=0.507 as=0.507 pd=5.53 ps=5.53
 
-* third stage to full vbat swing, stage3 low on a trip, 500 nA load
+* third stage to full vbat swing, stage3 low on a trip, 500 nA load,
+* pull-down twice the minimum, so stage2 need not rise far to beat the load
 xn_stage3  stage3     stage2     vss        vss  sky130_fd_pr__nfet_01v8
-+          w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
++          w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp_stage3  stage3     bias_p     vbat       vbat sky130_fd_pr__pfet_01v8
-+          w=4 l=2   ad=1.16 as=1.16 pd=8.58 ps=8.58
++          w=2 l=1   ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Idle: tail off, mirror and stage2 held low, stage3 high. Holding stage2
 * high instead would feed the pair backwards from stage2 into the mirror.
