@@ -13,6 +13,14 @@ semsol-boost harvest bench
 * precharge: rail outside the band, PV at its trip
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
 
+* replicas of the comparator's leg resistors, 0.1 V across each
+vrep_rail rep_rail_a 0 {vdd}
+vrep_rail_b rep_rail_b 0 {vdd - 0.1}
+xrep_rail rep_rail_a rep_rail_b 0 sky130_fd_pr__res_high_po w=0.69 l=66.8
+vrep_bat rep_bat_a 0 {vbat}
+vrep_bat_b rep_bat_b 0 {vbat - 0.1}
+xrep_bat rep_bat_a rep_bat_b 0 sky130_fd_pr__res_high_po w=0.69 l=29.5
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -41,11 +49,11 @@ foreach win $wins
   reset
   save v(pv) i(vpvm) v(railn) i(vrm) i(vcm) v(vbat) i(vbm) v(lx_sw) v(lx_pv) v(cal_clk) v(xdut.damp_off)
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
-  save @r.xdut.xzcs.xcmp.xrr_ref.rbody[i] @r.xdut.xzcs.xcmp.xrr_sense.rbody[i]
-  save @r.xdut.xzcs.xcmp.xrb_ref.rbody[i] @r.xdut.xzcs.xcmp.xrb_sense.rbody[i]
-  save @m.xdut.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id]
-  save @m.xdut.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id]
-  save @m.xdut.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
+  save v(xdut.zen) i(vrep_rail) i(vrep_bat)
+  save v(xdut.xzcs.xcmp.feed_rail) v(xdut.xzcs.tap_rail)
+  save v(xdut.xzcs.xcmp.lx_rail) v(xdut.xzcs.xcmp.sense_rail)
+  save v(xdut.xzcs.xcmp.feed_bat) v(xdut.xzcs.tap_bat)
+  save v(xdut.xzcs.xcmp.lx_bat) v(xdut.xzcs.xcmp.sense_bat)
   stop when v(cal_clk) > $&half
   tran 1n $&tstop 0 $&tmax
   let count = 1
@@ -96,18 +104,33 @@ foreach win $wins
   meas tran qvbat_$win integ i(vbm) from=$&ta to=$&tb
   meas tran qvctl_$win integ i(vcm) from=$&ta to=$&tb
 
-  * zero-current comparator legs and stages, from lx_sw, rail and vbat
-  let p_lrr = v(railn)*@r.xdut.xzcs.xcmp.xrr_ref.rbody[i]
-  let p_lrs = v(lx_sw)*@r.xdut.xzcs.xcmp.xrr_sense.rbody[i]
-  let p_lbr = v(vbat)*@r.xdut.xzcs.xcmp.xrb_ref.rbody[i]
-  let p_lbs = v(lx_sw)*@r.xdut.xzcs.xcmp.xrb_sense.rbody[i]
-  let i_stg = @m.xdut.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
-  let p_stg = v(vbat)*i_stg
+  * zero-current comparator legs, from rail, lx_sw and vbat: each leg's
+  * current is the voltage across its resistor times the replica's
+  * conductance, since an extracted cell's devices cannot be probed
+  let g_rail = abs(i(vrep_rail)[0])/0.1
+  let g_bat = abs(i(vrep_bat)[0])/0.1
+  let p_lrr = v(railn)*g_rail*(v(xdut.xzcs.xcmp.feed_rail) - v(xdut.xzcs.tap_rail))
+  let p_lrs = v(lx_sw)*g_rail*(v(xdut.xzcs.xcmp.lx_rail) - v(xdut.xzcs.xcmp.sense_rail))
+  let p_lbr = v(vbat)*g_bat*(v(xdut.xzcs.xcmp.feed_bat) - v(xdut.xzcs.tap_bat))
+  let p_lbs = v(lx_sw)*g_bat*(v(xdut.xzcs.xcmp.lx_bat) - v(xdut.xzcs.xcmp.sense_bat))
   meas tran plrr_$win avg p_lrr from=$&ta to=$&tb
   meas tran plrs_$win avg p_lrs from=$&ta to=$&tb
   meas tran plbr_$win avg p_lbr from=$&ta to=$&tb
   meas tran plbs_$win avg p_lbs from=$&ta to=$&tb
-  meas tran pstg_$win avg p_stg from=$&ta to=$&tb
+
+  * Battery draw while the packet is armed (the comparator's stages, and
+  * its sense leg held at vbat in battery packets), from the energize of
+  * the last packet, where no gate moves, less the idle draw and the
+  * battery reference leg counted above, times the time armed. The rail
+  * sense leg held at the rail before its drain, about 0.08 uW, is not
+  * counted, since no resistor carries it.
+  meas tran tgon_$win when v(xdut.gnd_on)=$&half rise=$&nlast
+  let en_from = tgon_$win + 100n
+  let en_to = tgon_$win + 300n
+  meas tran pvbaten_$win avg p_vbat from=$&en_from to=$&en_to
+  meas tran plbren_$win avg p_lbr from=$&en_from to=$&en_to
+  let armed = v(xdut.zen) gt half
+  meas tran tarmed_$win integ armed from=$&ta to=$&tb
 
   * ring 200 ns after Mdamp closes on the last packet but one
   meas tran tdamp_$win when v(xdut.damp_off)=$&half fall=$&nring
@@ -139,7 +162,8 @@ foreach win $wins
   let f_qvctl = qvctl_$win/nmeas*1e12
   let f_ring = ring_$win*1e3
   let f_static = -pvbatidle_$win*1e6
-  let f_legs = (abs(plrr_$win) + abs(plrs_$win) + abs(plbr_$win) + abs(plbs_$win) + abs(pstg_$win))*1e6
+  let f_armed = (pvbatidle_$win - pvbaten_$win - abs(plbren_$win))*tarmed_$win/span*1e6
+  let f_legs = (abs(plrr_$win) + abs(plrs_$win) + abs(plbr_$win) + abs(plbs_$win))*1e6 + f_armed
   echo "win_ppv_uw_$win = $&f_ppv"
   echo "win_prail_uw_$win = $&f_prail"
   echo "win_pvctl_uw_$win = $&f_pvctl"

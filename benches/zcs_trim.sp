@@ -49,6 +49,14 @@ rbb    vbat_ext vbat 20m
 
 rbg    vss    0      20m
 
+* replicas of the comparator's leg resistors, 0.1 V across each
+vrep_rail   rep_rail_a 0 {vdd}
+vrep_rail_b rep_rail_b 0 {vdd - 0.1}
+xrep_rail   rep_rail_a rep_rail_b 0 sky130_fd_pr__res_high_po w=0.69 l=66.8
+vrep_bat    rep_bat_a  0 {vbat}
+vrep_bat_b  rep_bat_b  0 {vbat - 0.1}
+xrep_bat    rep_bat_a  rep_bat_b  0 sky130_fd_pr__res_high_po w=0.69 l=29.5
+
 vctl   vctl   0      {vdd}
 izcs   vctl   ib_zcs 100n
 
@@ -214,7 +222,7 @@ while step < 6
     alterparam tr0 = $&b0
     alterparam tdrop = $&deadline_rail
     reset
-    save v(lx_sw) v(vss) i(l1) v(xzcs.xrs.gate_pair) v(cal_sample) v(rail) v(vbat) @r.xzcs.xcmp.xrr_ref.rbody[i] @r.xzcs.xcmp.xrr_sense.rbody[i] @m.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id] @m.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id] @m.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
+    save v(lx_sw) v(vss) i(l1) v(xzcs.xrs.gate_pair) v(cal_sample) v(rail) v(vbat) @rbb[i] i(vrep_rail) v(xzcs.xcmp.feed_rail) v(xzcs.tap_rail) v(xzcs.xcmp.lx_rail) v(xzcs.xcmp.sense_rail)
     tran 0.1n $&stop_rail 0 $&tmax
 
     * opening: the pair gate crosses half its swing, in about 1 ns
@@ -233,9 +241,12 @@ while step < 6
       * bias while enabled, 10 ns to 60 ns into the ramp
       let t_b0 = t_off_rail + 10n
       let t_b1 = t_off_rail + 60n
-      let p_rail = v(rail)*@r.xzcs.xcmp.xrr_ref.rbody[i]
-      let p_lx = v(lx_sw)*@r.xzcs.xcmp.xrr_sense.rbody[i]
-      let p_bat = v(vbat)*(@m.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id] + @m.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id] + @m.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id])
+      * legs from the voltage across their resistors and the replica's
+      * conductance, stages from the core's whole battery draw
+      let g_rail = abs(i(vrep_rail)[0])/0.1
+      let p_rail = v(rail)*g_rail*(v(xzcs.xcmp.feed_rail) - v(xzcs.tap_rail))
+      let p_lx = v(lx_sw)*g_rail*(v(xzcs.xcmp.lx_rail) - v(xzcs.xcmp.sense_rail))
+      let p_bat = -v(vbat)*@rbb[i]
       meas tran pr avg p_rail from=$&t_b0 to=$&t_b1
       meas tran pl avg p_lx from=$&t_b0 to=$&t_b1
       meas tran pb avg p_bat from=$&t_b0 to=$&t_b1
@@ -365,7 +376,7 @@ while step < 7
     alterparam tb0 = $&b0
     alterparam tdrop = $&deadline_bat
     reset
-    save v(lx_sw) v(vss) i(l1) v(xps.gate_bat) v(cal_sample) v(vbat) @r.xzcs.xcmp.xrb_ref.rbody[i] @r.xzcs.xcmp.xrb_sense.rbody[i] @m.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id] @m.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id] @m.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id]
+    save v(lx_sw) v(vss) i(l1) v(xps.gate_bat) v(cal_sample) v(vbat) i(vrep_bat) v(xzcs.xcmp.feed_bat) v(xzcs.tap_bat) v(xzcs.xcmp.lx_bat) v(xzcs.xcmp.sense_bat)
     tran 0.1n $&stop_bat 0 $&tmax
 
     * opening: the main Mbat gate crosses half its swing
@@ -395,13 +406,14 @@ while step < 7
     if step = 0
       let t_b0 = t_off_bat + 10n
       let t_b1 = t_off_bat + 40n
-      let q_ref = v(vbat)*@r.xzcs.xcmp.xrb_ref.rbody[i]
-      let q_lx = v(lx_sw)*@r.xzcs.xcmp.xrb_sense.rbody[i]
-      let q_bat = v(vbat)*(@m.xzcs.xcmp.xp_tail.msky130_fd_pr__pfet_01v8[id] + @m.xzcs.xcmp.xp_diode.msky130_fd_pr__pfet_01v8[id] + @m.xzcs.xcmp.xp_stage3.msky130_fd_pr__pfet_01v8[id])
+      * The battery pin carries the drained current here, so the stages
+      * count with their draw from the rail drain, at the same vbat.
+      let g_bat = abs(i(vrep_bat)[0])/0.1
+      let q_ref = v(vbat)*g_bat*(v(xzcs.xcmp.feed_bat) - v(xzcs.tap_bat))
+      let q_lx = v(lx_sw)*g_bat*(v(xzcs.xcmp.lx_bat) - v(xzcs.xcmp.sense_bat))
       meas tran qr avg q_ref from=$&t_b0 to=$&t_b1
       meas tran ql avg q_lx from=$&t_b0 to=$&t_b1
-      meas tran qb avg q_bat from=$&t_b0 to=$&t_b1
-      let zcs_bias_battery_uw = (abs(qr) + abs(ql) + abs(qb) + vddc*100n)*1e6
+      let zcs_bias_battery_uw = (abs(qr) + abs(ql) + vddc*100n)*1e6 + zcs_bias_vbat_uw
     end
   end
   let sample = run_s[trial]

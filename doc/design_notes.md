@@ -153,4 +153,6 @@ Each note below comes from the trim_dac and zcs_comparator block benches and fro
 | 8.12 | The extracted rail switch's pair_off came 2.3 times later than the schematic's (rail_switch, tt). | 15 fF of channel wire on the weak sense output. | Sense nets on the lowest tracks and 5 um driver fingers: 4.96 ns against 2.98 ns on the schematic. |
 | 8.13 | Magic's li.5 failed on source columns contacted only at the middle. | li ended at the contacts. | li extended 0.1 um past them. |
 | 8.14 | The bleed pull-ups of note 5.5 loaded out_p 2.4 fF more than out_n in the drawn sample latch, about 36 mV of trip shift at 15 mV a femtofarad. | The row placer drew devices missing from its order list at the row's end. | Each pull-up placed in its mirrored half between the latch and the input: 0.35 fF apart, known answers right at every corner (zcs_sample, extracted). |
-| 8.15 | The extracted comparator took 183 ns from threshold to trip against 68.5 ns on the schematic (zcs_comparator, tt, code 16). | Wire on the first stage's high-impedance output: 76 fF of channel wire on out and drain_rail against about 12 fF of devices. With every wire capacitor removed the extraction gave 69.3 ns, so the one device a finger is not the cause. | Open: a re-drawn channel with the legs ending in their pairs and the high-impedance nets on the lowest tracks gave 56 ns in a trial drawing, which needs re-centred offsets and benches that do not probe the comparator's devices by name (pending row extracted-core). |
+| 8.15 | The extracted comparator took 183 ns from threshold to trip against 68.5 ns on the schematic (zcs_comparator, tt, code 16). | Wire on the first stage's high-impedance output: 76 fF of channel wire on out and drain_rail against about 12 fF of devices. With every wire capacitor removed the extraction gave 69.3 ns, so the one device a finger is not the cause. | The channel re-drawn with the legs ending in their pairs and the high-impedance nets on the lowest tracks (56 ns on the same bench), a 2 uA second stage, and the fixed offsets re-centred on the extracted cell: 29 units on the rail leg and 44 on the battery leg. On the schematic these offsets open early. |
+| 8.16 | Whole-circuit runs could not take the extraction: the rail switch extracts as 667 transistors for its 20, the comparator as 144 for 38. | Magic gives each finger its own device. | make extracted merges the fingers of each device into one with their summed width and junctions and nf set to their count (layout/merge_fingers.py); LVS and the capacitance check of signoff/zcs_core.toml pass on the merged netlists, which keep every wire capacitor. A first merge without nf gave a 3000 um device that no model bin takes. |
+| 8.17 | harvest and zcs_trim read the comparator's leg and stage currents from device probes named as in the schematic, which the extraction renumbers, so every run on the extracted core was voided. | Device probes reach only schematic names. | Each leg's current is the voltage across its resistor, an inner net that the extraction keeps, times the conductance of a replica resistor in the bench. The stages count with the battery draw while the packet is armed, from a quiet part of the energize, less the idle draw. |
