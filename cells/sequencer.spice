@@ -67,7 +67,7 @@ xpr1  rc_clk  cal_clk vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xpr2  rc_clk  en_n    pr_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
-xpr3  pr_mid  seen_n  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xpr3  pr_mid  unseen  vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xpk   rc_clk  damp_on vctl vss gate_keep side=5
 
@@ -143,6 +143,20 @@ xss2  ss_mid  arm_nv   vbat     vbat sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xsr   seen    arm_nv   vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xsk   seen    seen_n   vbat vss gate_keep
+
+* Not seen, for the en clear of the packet latch: falls at once when Mgnd
+* is seen and rises slowly once the packet ends. With seen_n there, en low
+* closed a loop of fast gates (packet latch, arm, seen clear, en clear) that
+* has a second solution with the packet dropped, and at ff_hot one 6 ns step
+* of a battery drain landed on it, so the drain ended with no sample. The
+* 0.42 um by 20 um pull-up (0.68 uA at ff_hot) moves 200 fF by under 0.1 V
+* in a 20 ns step, so no step can close the loop.
+xun   unseen  seen     vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
++     ad=0.29  as=0.29  pd=2.58 ps=2.58
+xup   unseen  seen     vbat     vbat sky130_fd_pr__pfet_01v8 w=0.42 l=20
++     ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 200 fF
+xcun  unseen  vss      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * drain start on Mgnd sensed off; two gates from gnd_off
 xdr1  seen bat_vn   gnd_off rail_go_n vbat vss gate_nand3 wp=1.26 wn=1.26
