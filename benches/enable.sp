@@ -15,8 +15,9 @@ semsol-boost enable bench
 
 * The stuck start has en high at the operating point, where a packet that
 * was set and timed out before Mgnd ever closed is a true operating point.
-* The nodeset only steers the solver there; with en low at the operating
-* point, as in every other run, it has no effect.
+* The nodeset names it, but ngspice holds a nodeset only in its plain Newton
+* start, so the stuck run checks the state it lands on. With en low at the
+* operating point, as in every other run, the nodeset has no effect.
 .nodeset v(xdut.rc_clk)={vdd} v(xdut.xseq.seen)=0 v(xdut.xseq.blank_n)={vdd}
 
 .control
@@ -104,7 +105,14 @@ alterparam prail=0.025
 alterparam en_fall=1
 reset
 save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
+
+* ends as the drain starts, the last time it measures
+stop when v(xdut.gnd_off) < $&half
 tran 1n 3u 0 20n
+delete all
+stop when v(xdut.gnd_off) > $&half
+resume
+delete all
 meas tran tenergize when v(xdut.gnd_off)=$&half fall=1
 meas tran tdrain when v(xdut.gnd_off)=$&half rise=1
 let fall_energize = tenergize + 390n
@@ -123,7 +131,8 @@ foreach run $runs
   reset
   save v(cal_clk) v(lx_sw) v(en) v(xdut.req) v(xdut.damp_off) v(xdut.gnd_off) i(l1) @m.xdut.xps.xmgnd.msky130_fd_pr__nfet_01v8[id]
   save v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
-  tran 1n 12u 0 20n
+  * 6 us leaves room for two more packets after the one in flight
+  tran 1n 6u 0 20n
   let energize = v(xdut.gnd_on)/vddc
   let drain = (v(xdut.rail_go) + v(xdut.bat_go))/vbatc
   let sample = v(cal_clk)/vbatc
@@ -153,30 +162,96 @@ end
 * ==============================================================================
 * Start from a packet stuck before Mgnd, en low for 0.5 us, then high
 * ==============================================================================
+* With en high at the operating point the latches that en low or zen low
+* would clear are free, and ngspice applies a nodeset only in its plain
+* Newton start, which this circuit never passes: gmin and source stepping
+* begin from zero and settle those latches by the path they take, so one
+* corner lands on the stuck packet, another on a packet whose Mgnd-seen
+* latch is set, another on no solution. Four DC iteration limits are tried
+* in turn on a 2 ns run, and the run goes on from the first operating point
+* that holds the stuck packet with the blank cleared and the rail at its
+* precharge. With none, no packet count is printed and the row fails.
 alterparam prail=-0.005
 alterparam en_fall=1
 alterparam en_start=1
 alterparam en_low=0.5u
-reset
-save v(cal_clk) v(en) v(xdut.rc_clk) v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
-tran 1n 6u 0 20n
-let stuck_at_start = v(xdut.rc_clk)[0]/vddc
-meas tran trise_stuck when v(en)=$&halfc rise=1
-let sampled = v(cal_clk) gt half
-let last = length(sampled) - 1
-let prev = last - 1
-let rising = (sampled[1,$&last] - sampled[0,$&prev]) gt 0.5
-let trise = trise_stuck
-let after = time[1,$&last] ge trise
-let f_after = floor(mean(rising and after)*length(rising) + 0.5)
-echo "packet_set_at_start = $&stuck_at_start"
-echo "packets_after_stuck = $&f_after"
-* The log starts as en rises: before it the run holds the chosen stuck
-* packet, which began before the run and reads as a drain with no energize.
-let from_rise = time ge trise
-let energize = from_rise*v(xdut.gnd_on)/vddc
-let drain = from_rise*(v(xdut.rail_go) + v(xdut.bat_go))/vbatc
-let sample = from_rise*v(cal_clk)/vbatc
-wrdata packets_stuck.txt energize drain sample
+* kept in the constants plot, which every run's plot can read
+setplot const
+let rail_start = vddc - 0.005
+
+* operating point search
+let attempt = 0
+let found = 0
+while attempt < 4
+  reset
+  if attempt = 0
+    option itl1=100 itl2=50
+  end
+  if attempt = 1
+    option itl1=200 itl2=200
+  end
+  if attempt = 2
+    option itl1=400 itl2=400
+  end
+  if attempt = 3
+    option itl1=1000 itl2=1000
+  end
+  save v(railn) v(xdut.rc_clk) v(xdut.xseq.seen) v(xdut.ton_done) v(xdut.gnd_on) v(xdut.xseq.blank_n)
+  tran 1n 2n 0 1n
+  let set_ok = v(xdut.rc_clk)[0] gt 0.9*vddc
+  let done_ok = v(xdut.ton_done)[0] gt 0.9*vddc
+  let unseen_ok = v(xdut.xseq.seen)[0] lt 0.1*vbatc
+  let off_ok = v(xdut.gnd_on)[0] lt 0.1*vddc
+  let blank_ok = v(xdut.xseq.blank_n)[0] gt 0.9*vddc
+  let rail_ok = abs(v(railn)[0] - rail_start) lt 1m
+  let stuck = set_ok and done_ok and unseen_ok and off_ok and blank_ok and rail_ok
+  if stuck
+    let found = 1
+    break
+  end
+  let attempt = attempt + 1
+end
+echo "stuck_start_found = $&found"
+echo "stuck_start_attempt = $&attempt"
+
+* run from the stuck packet found
+if found
+  reset
+  if attempt = 0
+    option itl1=100 itl2=50
+  end
+  if attempt = 1
+    option itl1=200 itl2=200
+  end
+  if attempt = 2
+    option itl1=400 itl2=400
+  end
+  if attempt = 3
+    option itl1=1000 itl2=1000
+  end
+  save v(cal_clk) v(en) v(xdut.rc_clk) v(xdut.gnd_on) v(xdut.rail_go) v(xdut.bat_go)
+
+  * the first sample after en rises is the last event measured
+  stop when v(cal_clk) > $&half
+  tran 1n 6u 0 20n
+  let stuck_at_start = v(xdut.rc_clk)[0]/vddc
+  meas tran trise_stuck when v(en)=$&halfc rise=1
+  let sampled = v(cal_clk) gt half
+  let last = length(sampled) - 1
+  let prev = last - 1
+  let rising = (sampled[1,$&last] - sampled[0,$&prev]) gt 0.5
+  let trise = trise_stuck
+  let after = time[1,$&last] ge trise
+  let f_after = floor(mean(rising and after)*length(rising) + 0.5)
+  echo "packet_set_at_start = $&stuck_at_start"
+  echo "packets_after_stuck = $&f_after"
+  * The log starts as en rises: before it the run holds the chosen stuck
+  * packet, which began before the run and reads as a drain with no energize.
+  let from_rise = time ge trise
+  let energize = from_rise*v(xdut.gnd_on)/vddc
+  let drain = from_rise*(v(xdut.rail_go) + v(xdut.bat_go))/vbatc
+  let sample = from_rise*v(cal_clk)/vbatc
+  wrdata packets_stuck.txt energize drain sample
+end
 .endc
 .end
