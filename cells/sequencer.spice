@@ -151,6 +151,7 @@ xsk   seen    seen_n   vbat vss gate_keep
 * of a battery drain landed on it, so the drain ended with no sample. The
 * 0.42 um by 20 um pull-up (0.68 uA at ff_hot) moves 200 fF by under 0.1 V
 * in a 20 ns step, so no step can close the loop.
+* 1 um pulls the 200 fF down within about 2 ns of Mgnd being seen
 xun   unseen  seen     vss      vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 +     ad=0.29  as=0.29  pd=2.58 ps=2.58
 xup   unseen  seen     vbat     vbat sky130_fd_pr__pfet_01v8 w=0.42 l=20
