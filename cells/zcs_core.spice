@@ -17,7 +17,11 @@
 * ------------------------------------------------------------------------------
 * Blocks
 * ------------------------------------------------------------------------------
-xrs    lx_sw rail vbat vss pair_on en_rail pair_off rail_switch
+* The rail switch is armed by the drain command, not by the packet, so the
+* pair's gate stays parked at vbat through the energize. Armed with the
+* packet, its gate sat at the rail and the lvt pair at zero gate drive
+* between the rail and lx_sw, 39 uA at ff_hot.
+xrs    lx_sw rail vbat vss pair_on rail_go pair_off rail_switch
 
 xcmp   lx_sw rail vbat vss ib_zcs zen en_rail en_bat go go_n
 +      tap_rail tap_bat trip zero_current_comparator
