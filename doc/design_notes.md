@@ -65,6 +65,7 @@ Each note records a design failure met while building the IP: what failed, its c
 | 3.18 | In zcs_trim at ss_cold the drain started before Mgnd was on. | Mgnd's gate takes about 30 ns to rise at ss_cold. | The bench's drain enable rises 100 ns after gnd_on. |
 | 3.20 | With the trigger taken from the stop latch, a drain ended by its command rather than by the comparator was never sampled, so the known answer at +0.2 mA read 0 (zcs_trim, tt). | The stop latch is set only by a trip and cleared as the command falls. | The trigger is a run latch, set by either gate's sense reading on and cleared while zen is low, and both senses reading off again. |
 | 3.19 | The sample clock fell by itself about 3 ns before the zero crossing of battery drains, so cal_clk ended the packet early (load step, ss_cold). | Its 5 fF node and a keeper a tenth of the set device. | The clock latch stores on 50 fF against a 12 um keeper (gate_keep). |
+| 3.21 | 19.1 pC flowed through Mgnd and the rail pair at once at ff_hot (enable, lower band edge), against 5 pC. | As note 5.3. | The rail switch is armed by the drain command (rail_go) instead of the rail leg's enable, so the pair's gate stays parked at vbat through the energize and falls from vbat at the drain start: 0.78 pC at ff_hot, and harvest efficiency 83.2 % at ff_hot and 85.1 % at ss_cold against 82.4 % and 85.1 % before (enable and harvest, extracted core, debug runs). |
 
 ## 4 Bench and simulator
 
@@ -89,7 +90,7 @@ Failures met in the sign-off runs of 2026-12-20 (schematic, both trim codes at 1
 |---|---|---|---|
 | 5.1 | At ff_hot the rail window delivered 21.5 uW to the rail of 55.1 uW drawn from the cell, and the battery drew 1.6 uA while idle, so the harvest windows gave no figure. A 100 us debug run of the rail window at ff_hot showed every packet ending near 0 mA. | Not found yet. | Open. |
 | 5.2 | At ss_cold lx_sw reached 2.16 to 2.52 V in battery drains and fell to -0.21 to -0.53 V after rail drains (harvest, five seeds and the nominal run). | The start of each drain, at 2.3 V/ns, and a damper that closed late and through too much resistance. | Mended by notes 1.7 to 1.10 on the nominal runs of harvest at tt, ss_cold and ff_hot; the seeds are run by the sign-off. |
-| 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | The rail pair's gate goes to the rail when the packet is armed, so the lvt pair sits at zero gate drive between the rail and lx_sw through the energize (39 uA at ff_hot, rail_switch block bench). Holding it at vbat until the drain costs about 16 pJ of gate charge a rail packet. | Open, pending row enable_overlap. |
+| 5.3 | At ff_hot 18.0 pC flowed through Mgnd and an output switch at once in the first packets from a 0.525 V cell (enable, lower band edge). | The rail switch was armed with the packet, so the pair's gate went to the rail at the start of the energize and the lvt pair sat at zero gate drive between the rail and lx_sw through it (39 uA at ff_hot, rail_switch block bench). | Mended by note 3.21. |
 | 5.5 | The sample latch's StrongARM held one output near 0.9 V for 55 ns when lx_sw fell below its input threshold during evaluation (note 4.7), and in the load step at tt it held both outputs at 0.85 V and 1.38 V for good, so a battery packet never ended (lower run, 0.4 ms with one sample). | With the lx_sw input off, the output on that side has no path down and no device lifts it, so neither side regenerates; closing Mdamp at the weak section's opening (note 1.10) made lx_sw fall during evaluation more often. | Equal weak pull-ups (0.42 um by 1 um PMOS) on both outputs lift the undriven one: the same load-step start then sampled that packet. Left on after the decision, they flipped every early reading once Mdamp pulled lx_sw down, and zcs_trim read no trial early at ss_cold at any pull-up length from 1 um to 10 um; cal_clk now switches them off once a decision is made, and zcs_trim's searches are back (rail code 16 at tt and ss_cold). Mended. |
 | 5.4 | lx_sw reached 1.953 V at tt when Mbat took the first battery drain from a 0.525 V cell (enable, en falling runs). | Not confirmed: that drain starts near 8.9 mA, about 20 % above a packet from 0.45 V, so lx_sw slews faster before Mbat closes. | Open. |
 
@@ -127,9 +128,9 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 7.4 | Enable and load-step runs at ss_cold and ff_hot were voided by "3.99e+231 out of range for ^" at the operating point. | The plain Newton start swung the bodies of res_xhigh_po resistors far enough to overflow the power term of their model. | The benches start the operating point with gmin stepping (noopiter). |
 | 7.5 | The load step at ss_cold was voided by the same error after the start. | A bench switch pulled 10 mA from the rail with a 10 ns edge. | The pull is a current with 100 ns edges. |
 | 7.6 | The stuck-packet start gave no packet at ss_cold. | The operating point with en high landed with the blank latch in mid-swing rather than on the stuck packet. | The nodeset also names the blank latch's cleared state. |
-| 7.8 | With en falling in energize or in the drain at ff_hot the packet drained but was never sampled (enable, ff_hot). | Not found yet. Clearing the steering latch only between packets, so that en low cannot flip bat_mode inside a packet, left it unchanged (enable at tt, ss_cold and ff_hot, debug run), and that change was not kept. | Open, pending row enable_fall_finishes. |
+| 7.8 | With en falling in energize or in the drain at ff_hot the packet drained but was never sampled (enable, ff_hot; the tt energize run too, where the row read 1 from the drain run alone). | With en low, the packet latch, arm, the Mgnd-seen clear and the en clear form a loop of fast gates with a second solution, packet dropped and seen cleared. One 6.2 ns step landed on it with 4.0 mA still in the inductor, so the packet latch, seen, zen and bat_go fell together and the sample clock was cleared before its trigger (ff_hot, debug run). | The en clear of the packet latch waits on a not-seen node that falls within about 1.5 ns when Mgnd is seen and rises through a 0.42 um by 20 um PMOS onto 200 fF, under 0.1 V in a 20 ns step, so no step can close the loop. One sample follows en's fall in both runs at tt, ss_cold and ff_hot (enable, schematic). |
 | 7.9 | The stuck start landed at ff_hot on a packet whose Mgnd-seen latch was set as well, with the drain commanded and no current, and no packet followed en (enable, ff_hot). | That state is an operating point with en high, and en low keeps a packet that has seen Mgnd by design, so that a packet in flight finishes. | Open, pending row enable_from_stuck: a clear after a drain that never trips is not built. |
-| 7.10 | The stuck start gave no packet at tt (enable, this cut). | The operating point with en high does not converge at tt: gmin and source stepping fail, and ngspice's transient fallback starts the rail at 0.27 V. Naming the timed-out one-shot and the rail in the nodeset moved the failure to ss_cold instead. | Open, pending row enable_from_stuck. With the nodeset of the three latches, ss_cold and ff_hot land on a stuck packet whose Mgnd-seen latch is set, and three packets follow en there (debug runs, sample latch of note 5.5). |
+| 7.10 | The stuck start gave no packet at tt (enable, this cut), and after the fix of note 7.8 none at ss_cold. | With en high, the latches that en low or zen low would clear have nothing setting or clearing them, and ngspice applies a nodeset only in its plain Newton start, which does not converge here. Gmin and source stepping then settle those latches along their own path, which moved with small circuit or option changes. Plain Newton first, a full nodeset, weak pull-downs on seen, a battery ramp after the start and a transient operating point were tried and dropped (debug runs). | The stuck run tries four DC iteration limits and goes on only from the first operating point that shows the packet latch set, the one-shot done, Mgnd neither seen nor on, the blank cleared and the rail at its precharge; if none does, it prints no count and the row fails. Packets follow en at tt, ss_cold and ff_hot (enable, schematic). The start still rests on the solver's path, and nothing clears the latches at power-up with en high (pending row power-on-reset). |
 | 7.7 | The rail steering latch of the first cut had no defined state at the operating point, so every bench set it with .ic. | It had no clear. | en low clears it to rail steering. The lower edge of the load step reaches battery steering with the rail above the band and is then taken to the lower edge by a 10 mA pull for 10 us. |
 
 
