@@ -115,3 +115,18 @@ The zero-current core's supply bench was run again at ff_hot_low_rail on 2026-12
 
 The power stage's failure of section 6 is mended with them: its lowest lx_sw no longer falls below ground at any crossed corner.
 
+
+The drawn blocks of the zero-current core changed after those runs: the comparator's channel was re-drawn with a 2 uA second stage and fixed offsets of 29 and 44 units, and every drawn block now enters the simulations as its extraction with each transistor's fingers merged. Their block benches ran again at the five crossed corners on 2026-12-21 on that extraction (`make crossed` with the benches zcs_comparator, zcs_sample and zcs_core_supply, run before the rail switch's arming moved to the drain command). The table below gives those runs.
+
+| Block | Figure | ss_cold_high_battery | ff_hot_low_rail | tt_hot | ss_passives_low | ff_passives_high | Limit | Result |
+|---|---|---|---|---|---|---|---|---|
+| zcs_comparator | Rail trip above the rail at code 16 (mV) | 25.3 | 20.3 | 22.9 | 21.9 | 22.5 | inside the DAC's range | pass |
+| zcs_comparator | Rail DAC step (mV) | 1.71 | 1.77 | 1.75 | 1.46 | 1.99 | | |
+| zcs_comparator | Battery DAC step (mV) | 0.79 | 0.84 | 0.82 | 0.69 | 0.94 | | |
+| zcs_comparator | Rail drain delay, bias settled (ns) | 126.8 | 109.9 | 117.5 | 119.6 | 120.5 | | |
+| zcs_comparator | Current while disabled (nA) | 0.11 | 42.1 | 6.5 | 0.14 | 6.5 | at most 1000 (row) | pass |
+| zcs_sample | Known answers, rail and battery drains, +0.2 and -0.2 mA | 1, 0 and 1, 0 | 1, 0 and 1, 0 | 1, 0 and 1, 0 | 1, 0 and 1, 0 | 1, 0 and 1, 0 | 1, 0 (row) | pass |
+| zcs_core_supply | Idle battery current (nA) | 0.24 | 288 | 42.3 | 0.48 | 43.3 | at most 1000 (row idle_vbat) | pass |
+| zcs_core_supply | Idle rail current (nA) | 0.026 | 0.038 | 0.035 | 0.028 | 0.032 | at most 1000 (row idle_rail) | pass |
+
+No drawn block stops working or misses a row at a crossed corner on its extraction.
