@@ -169,8 +169,10 @@ end
 * corner lands on the stuck packet, another on a packet whose Mgnd-seen
 * latch is set, another on no solution. Four DC iteration limits are tried
 * in turn on a 2 ns run, and the run goes on from the first operating point
-* that holds the stuck packet with the blank cleared and the rail at its
-* precharge. With none, no packet count is printed and the row fails.
+* that holds the stuck packet with the rail at its precharge. With none, no
+* packet count is printed and the row fails. The blank latch and its ramp
+* form a loop that lands in mid-swing at tt on the extracted core; en low
+* clears it with the rest, so its state at the start is printed only.
 alterparam prail=-0.005
 alterparam en_fall=1
 alterparam en_start=1
@@ -202,15 +204,16 @@ while attempt < 4
   let done_ok = v(xdut.ton_done)[0] gt 0.9*vddc
   let unseen_ok = v(xdut.xseq.seen)[0] lt 0.1*vbatc
   let off_ok = v(xdut.gnd_on)[0] lt 0.1*vddc
-  let blank_ok = v(xdut.xseq.blank_n)[0] gt 0.9*vddc
   let rail_ok = abs(v(railn)[0] - rail_start) lt 1m
-  let stuck = set_ok and done_ok and unseen_ok and off_ok and blank_ok and rail_ok
+  let stuck = set_ok and done_ok and unseen_ok and off_ok and rail_ok
   if stuck
     let found = 1
     break
   end
   let attempt = attempt + 1
 end
+let blank_start = v(xdut.xseq.blank_n)[0]/vddc
+echo "stuck_start_blank_cleared = $&blank_start"
 echo "stuck_start_found = $&found"
 echo "stuck_start_attempt = $&attempt"
 

@@ -23,7 +23,7 @@ Every analog block is hand-written SPICE on the kit's devices. This release is t
 
 ## 2 Results
 
-Every figure below comes from the schematic netlists, with both trim codes at the reset code 16. The four drawn blocks of the zero-current core are judged alone on their extraction in section 2.6; the whole-circuit benches still run their schematics. Unless a table says otherwise, a figure comes from the sign-off run of 2026-12-21 on this release (`.ci/run` on a clean clone, which runs `signoff run` on every configuration in signoff/ on 8 cores). Every unmet row stands in signoff/pending with its figure and reason.
+Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). Unless a table says otherwise, a figure comes from the sign-off run of 2026-12-21 on this release (`.ci/run` on a clean clone, which runs `signoff run` on every configuration in signoff/ on 8 cores). Every unmet row stands in signoff/pending with its figure and reason.
 
 ### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
 
@@ -141,7 +141,7 @@ The 3.4 CPU hours stand against the plan's 3 hours for this milestone, so CI fit
 
 ## 3 Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the SKY130 kit (sky130A) under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`) for the drawn blocks, `make`, `patch` and Python 3 with its standard library. `.ci/run` installs `make`, `python3` and `patch` from Debian's packages where they are missing, fails if ngspice or signoff is absent, runs `make test`, builds the drawn blocks with `make layout` and then runs `signoff run` on every configuration in signoff/. It prints signoff/pending, its wall time and the total CPU time of the tests and the sign-off.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification; its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 and the SKY130 kit (sky130A) under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`) for the drawn blocks, `make`, `patch` and Python 3 with its standard library. `.ci/run` installs `make`, `python3` and `patch` from Debian's packages where they are missing, fails if ngspice or signoff is absent, runs `make test`, draws the zero-current core's blocks and extracts them with `make extracted` and then runs `signoff run` on every configuration in signoff/. It prints signoff/pending, its wall time and the total CPU time of the tests and the sign-off.
 
 The commands below do the set-up and running.
 
@@ -149,7 +149,8 @@ The commands below do the set-up and running.
 |---|---|
 | `make test` | The tests of the project's own measurement code (the test command) |
 | `make layout` | The four drawn blocks of the zero-current core, GDS into build/gds |
-| `make check` | `make test`, then `signoff run` on every configuration in signoff/ (after `make layout`) |
+| `make extracted` | `make layout`, then their extraction (`signoff extract`) with each transistor's fingers merged, into build/merged |
+| `make check` | `make test`, then `signoff run` on every configuration in signoff/ (after `make extracted`) |
 | `make harvest` | The harvest bench at the typical corner, one run |
 | `make bench BENCH=loadstep CORNER=ss_cold` | Any bench at one corner |
 | `make cost` | Time points, iterations and transistors a packet, rail window at tt |
@@ -162,7 +163,7 @@ The commands below do the set-up and running.
 |---|---|
 | cells/ | One block a file, hand-written SPICE, the shared gate library and the top semsol_boost |
 | benches/ | Whole-circuit decks, the shared fixture, the cost, cycle and crossed-corner configurations, the window combination, the wrong-packet count and block benches in benches/blocks/ |
-| layout/ | The klayout.db script of the drawn blocks and the script of their picture |
+| layout/ | The klayout.db script of the drawn blocks, the script of their picture, the finger merge of their extraction and its configuration |
 | signoff/ | The configurations, the locked limits and the pending list |
 | tests/ | Tests of the project's measurement code, their cases and the planted faults |
 | doc/ | Design review, design notes, crossed-corner results and the layout picture |

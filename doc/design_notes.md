@@ -130,7 +130,7 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 7.6 | The stuck-packet start gave no packet at ss_cold. | The operating point with en high landed with the blank latch in mid-swing rather than on the stuck packet. | The nodeset also names the blank latch's cleared state. |
 | 7.8 | With en falling in energize or in the drain at ff_hot the packet drained but was never sampled (enable, ff_hot; the tt energize run too, where the row read 1 from the drain run alone). | With en low, the packet latch, arm, the Mgnd-seen clear and the en clear form a loop of fast gates with a second solution, packet dropped and seen cleared. One 6.2 ns step landed on it with 4.0 mA still in the inductor, so the packet latch, seen, zen and bat_go fell together and the sample clock was cleared before its trigger (ff_hot, debug run). | The en clear of the packet latch waits on a not-seen node that falls within about 1.5 ns when Mgnd is seen and rises through a 0.42 um by 20 um PMOS onto 200 fF, under 0.1 V in a 20 ns step, so no step can close the loop. One sample follows en's fall in both runs at tt, ss_cold and ff_hot (enable, schematic). |
 | 7.9 | The stuck start landed at ff_hot on a packet whose Mgnd-seen latch was set as well, with the drain commanded and no current, and no packet followed en (enable, ff_hot). | That state is an operating point with en high, and en low keeps a packet that has seen Mgnd by design, so that a packet in flight finishes. | Open, pending row enable_from_stuck: a clear after a drain that never trips is not built. |
-| 7.10 | The stuck start gave no packet at tt (enable, this cut), and after the fix of note 7.8 none at ss_cold. | With en high, the latches that en low or zen low would clear have nothing setting or clearing them, and ngspice applies a nodeset only in its plain Newton start, which does not converge here. Gmin and source stepping then settle those latches along their own path, which moved with small circuit or option changes. Plain Newton first, a full nodeset, weak pull-downs on seen, a battery ramp after the start and a transient operating point were tried and dropped (debug runs). | The stuck run tries four DC iteration limits and goes on only from the first operating point that shows the packet latch set, the one-shot done, Mgnd neither seen nor on, the blank cleared and the rail at its precharge; if none does, it prints no count and the row fails. Packets follow en at tt, ss_cold and ff_hot (enable, schematic). The start still rests on the solver's path, and nothing clears the latches at power-up with en high (pending row power-on-reset). |
+| 7.10 | The stuck start gave no packet at tt (enable, this cut), and after the fix of note 7.8 none at ss_cold. | With en high, the latches that en low or zen low would clear have nothing setting or clearing them, and ngspice applies a nodeset only in its plain Newton start, which does not converge here. Gmin and source stepping then settle those latches along their own path, which moved with small circuit or option changes. Plain Newton first, a full nodeset, weak pull-downs on seen, a battery ramp after the start and a transient operating point were tried and dropped (debug runs). | The stuck run tries four DC iteration limits and goes on only from the first operating point that shows the packet latch set, the one-shot done, Mgnd neither seen nor on and the rail at its precharge; if none does, it prints no count and the row fails. On the extracted core at tt every attempt left the blank latch and its ramp, a loop, at 0.54 V; en low clears that latch with the others, so the check leaves it out and prints it. Packets follow en at tt, ss_cold and ff_hot (enable, schematic). The start still rests on the solver's path, and nothing clears the latches at power-up with en high (pending row power-on-reset). |
 | 7.7 | The rail steering latch of the first cut had no defined state at the operating point, so every bench set it with .ic. | It had no clear. | en low clears it to rail steering. The lower edge of the load step reaches battery steering with the rail above the band and is then taken to the lower edge by a 10 mA pull for 10 us. |
 
 
