@@ -47,7 +47,7 @@ BLOCKS  := bias_mirror level_shifter on_time pv_comparator rail_comparator \
            power_stage zcs_comparator zcs_sample zcs_core_supply
 
 .PHONY: crossed
-crossed:
+crossed: extracted
 	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/crossed
 
 # drawn zero-current core, GDS into build/gds, and its extraction with

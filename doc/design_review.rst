@@ -216,10 +216,11 @@ row or run that covers it. Figures come from the schematic.
        ff_hot.
      - serious
      - The pair's gate is parked at vbat outside a rail drain in both
-       steering modes and goes to the rail only from the drain's arming to
-       its sample, through an NMOS pull-up. No lvt device sits at zero gate
-       drive between two supplies.
-     - Bench idle, rows idle_rail and idle_vbat at every corner.
+       steering modes and goes to the rail only from the drain command to
+       the sample, through an NMOS pull-up; through the energize it stays at
+       vbat. No lvt device sits at zero gate drive between two supplies.
+     - Bench idle, rows idle_rail and idle_vbat at every corner; bench
+       enable, row enable_overlap at every corner.
    * - T2
      - The battery search kept the last early code, so Mbat opened with
        0.3 to 0.4 mA left and lx_sw reached 2.06 V.
@@ -237,8 +238,10 @@ row or run that covers it. Figures come from the schematic.
        packet, and the steering and blank latches; no bench sets an internal
        node of the IP.
      - Row enable_from_stuck: the enable bench starts with en high from that
-       state (reached through .nodeset, which only steers the solver), drops
-       en for 0.5 us and counts the packets after en rises.
+       state (reached through the solver's own path, which the bench checks
+       before it goes on), drops en for 0.5 us and counts the packets after
+       en rises. Nothing clears the latches at power-up with en high
+       (pending list, power-on-reset).
    * - T4
      - The -0.3 V bound on lx_sw let more than 1.95 V stand across the gate
        oxides whose gates sit at vbat.
@@ -273,10 +276,11 @@ row or run that covers it. Figures come from the schematic.
    * - T8
      - The comparator's high-impedance nodes carried no wire estimate.
      - moderate
-     - The comparator is drawn and judged on its extraction; LVS refuses
-       ideal capacitors, so the drawn cells carry no wire estimates, and the
-       whole circuit on the extraction is pending (extracted-core).
-     - Bench zcs_comparator and the drawn core (signoff/zcs_core.toml).
+     - The comparator is drawn and judged on its extraction, and every
+       whole-circuit bench runs the four drawn blocks as their extraction
+       with each transistor's fingers merged.
+     - Bench zcs_comparator and the drawn core (signoff/zcs_core.toml);
+       harvest and zcs_trim on the extracted core.
    * - T9
      - The binary trim DAC's mid-scale carry had about 0.6 LSB sigma of DNL.
      - moderate
