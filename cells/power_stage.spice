@@ -179,8 +179,23 @@ xnal  above_logic below  vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 * ------------------------------------------------------------------------------
 * PV switch driver, vbat supply
 * ------------------------------------------------------------------------------
-* Mpv is held on, so its driver is small and slow.
-xshpv pv_on    pv_high pv_low   rail vbat vss level_shifter
+* Mpv is held on and switches only with en, so its driver is small and slow.
+* The shifter is drawn out here without output inverters: its set node,
+* which follows pv_on, drives the first inverter directly.
+xpvi  pv_on_n  pv_on   rail rail sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xnvi  pv_on_n  pv_on   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+* pull-downs eight times the pull-ups, as in the shifter
+xnvs  pv_low   pv_on   vss  vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2
++     ad=0.58  as=1.16  pd=4.58   ps=9.16
+xnvr  pv_high  pv_on_n vss  vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2
++     ad=0.58  as=1.16  pd=4.58   ps=9.16
+xpvs  pv_high  pv_low  vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+xpvr  pv_low   pv_high vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+* 9 fF on pv_high, a nanosecond on its weak rise
 xpp1  pv_1     pv_high vbat vbat sky130_fd_pr__pfet_01v8 w=4   l=0.18 nf=1
 +     ad=1.16  as=1.16  pd=8.58   ps=8.58
 xnp1  pv_1     pv_high vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
@@ -195,13 +210,14 @@ xnp2  gate_pv  pv_1    vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=1
 * Damper driver, vbat supply
 * ------------------------------------------------------------------------------
 * The gate goes to vbat so that Mdamp conducts with both ends at v(pv).
-xshdm damp_on  damp_high damp_low rail vbat vss level_shifter
-
-* Mdamp closes on cal_clk in the vbat domain, since damp_on passes the
-* packet latch and a level shifter and reached the gate 31 ns after a rail
-* opening at ss_cold, a ring's half period, with lx_sw at -0.32 V. A hold
-* while zen is low bridges the gap from cal_clk's fall to damp_on; the
-* gate is one complementary stage, so set, hold and clear never fight.
+*
+* Mdamp closes on cal_clk in the vbat domain, since the packet latch's own
+* command passed a level shifter and reached the gate 31 ns after a rail
+* opening at ss_cold, a ring's half period, with lx_sw at -0.32 V. It stays
+* closed while zen is low, which follows the packet latch from the vbat
+* side. zen falls within the sample pulse and rises only once the packet
+* is armed, so the gate is one NAND of set_n and zen, with no hold, no
+* second shifter and no state of its own; damp_on is no longer needed here.
 *
 * A battery drain also ends once the weak section opens, and Mdamp closes
 * then too: a sample near its decision point took 19.5 ns at ff_hot, and
@@ -210,9 +226,9 @@ xshdm damp_on  damp_high damp_low rail vbat vss level_shifter
 * weak section seen on in this packet: set while its gate is low, cleared
 * while zen is low, so set and clear exclude each other. The stored node
 * rests low, so the keeper's output PMOS is on while idle; a node resting
-* high leaked 18 nA through it at ff_hot. This inverter and hold_n's are
-* drawn out here, not gate_inv, so that their PMOS can be 0.18 um long:
-* hold_n rests low, and zen_n is low through every packet.
+* high leaked 18 nA through it at ff_hot. This inverter is drawn out here,
+* not gate_inv, so that its PMOS can be 0.18 um long: zen_n is low through
+* every packet.
 xpzi  zen_n     zen      vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
 xnzi  zen_n     zen      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
@@ -237,31 +253,9 @@ xntb  set_nmid  gate_weak vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 xntc  set_n     cal_clk  vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 +     ad=0.145 as=0.145 pd=1.58   ps=1.58
 
-* hold_n rests low, so its PMOS is 0.18 um long for leakage at ff_hot
-xphi  hold_n    gate_damp vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
-xnhi  hold_n    gate_damp vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+     ad=0.145 as=0.145 pd=1.58   ps=1.58
-
-* pull-up: set, damp_on, or held while zen is low; 20 fF of gate
-xpmc  gate_damp set_n    vbat    vbat sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
-+     ad=0.58  as=0.58  pd=4.58   ps=4.58
-xpml  gate_damp damp_low vbat    vbat sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
-+     ad=0.58  as=0.58  pd=4.58   ps=4.58
-xpmh1 hold_mid  hold_n   vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
-xpmh2 gate_damp zen      hold_mid vbat sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
-
-* pull-down, the dual
-xnmc  gate_damp set_n    clr_mid1 vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
-+     ad=0.58  as=0.58  pd=4.58   ps=4.58
-xnml  clr_mid1  damp_low clr_mid2 vss sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
-+     ad=0.58  as=0.58  pd=4.58   ps=4.58
-xnmh  clr_mid2  hold_n   vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
-xnmz  clr_mid2  zen      vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
+* gate, 20 fF: 2 um pull-ups as before for the closing edge, 2 um in the
+* series pull-down for an opening within a nanosecond of zen
+xgdamp set_n    zen      gate_damp vbat vss gate_nand2 wp=2 wn=2
 
 * ------------------------------------------------------------------------------
 * Gate senses, vbat domain
