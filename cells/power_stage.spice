@@ -267,19 +267,20 @@ xpsg  gnd_low  gate_gnd rail rail sky130_fd_pr__pfet_01v8_lvt w=3   l=0.35 nf=1
 +     ad=0.87  as=0.87  pd=6.58   ps=6.58
 xnsg  gnd_low  gate_gnd vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2   l=0.15 nf=1
 +     ad=0.58  as=0.58  pd=4.58   ps=4.58
-* Cross-coupled pair to vbat. gnd_off is taken from its own node, with a
-* stronger pull-up on that side in place of an output inverter: the
-* inverter added an edge on every turn-on and turn-off.
-* pull-downs four to eight times the pull-ups, as in the shifter
+* pull-downs eight times the pull-ups, as in the shifter
 xnla  sense_low  gnd_low  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=2
 +     ad=0.58  as=1.16  pd=4.58   ps=9.16
-xnlb  gnd_off    gate_gnd vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=2
+xnlb  sense_high gate_gnd vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 nf=2
 +     ad=0.58  as=1.16  pd=4.58   ps=9.16
-xpla  sense_low  gnd_off  vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
+xpla  sense_low  sense_high vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
 +     ad=0.145 as=0.145 pd=1.58   ps=1.58
-* output pull-up, about 0.2 ns into 20 fF once sense_low falls
-xplb  gnd_off    sense_low vbat vbat sky130_fd_pr__pfet_01v8 w=1  l=0.15 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
+xplb  sense_high sense_low  vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
++     ad=0.145 as=0.145 pd=1.58   ps=1.58
+* output, 20 fF
+xpog  gnd_off  sense_low vbat vbat sky130_fd_pr__pfet_01v8 w=3   l=0.15 nf=1
++     ad=0.87  as=0.87  pd=6.58   ps=6.58
+xnog  gnd_off  sense_low vss  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
++     ad=0.435 as=0.435 pd=3.58   ps=3.58
 
 * Mbat gate, tripping high so that bat_off waits for the gate near vbat
 xpsb  bat_gate_low gate_bat vbat vbat sky130_fd_pr__pfet_01v8 w=2    l=0.18 nf=1
