@@ -224,7 +224,7 @@ xnp2  gate_pv  pv_1    vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=1
 * lx_sw fell to -0.14 V meanwhile. The sample has had about 3 ns by then.
 
 * weak section seen on in this packet: set while its gate is low, cleared
-* while zen is low, so set and clear exclude each other. The stored node
+* while zen is low and its gate is high, so set and clear exclude each other. The stored node
 * rests low, so the keeper's output PMOS is on while idle; a node resting
 * high leaked 18 nA through it at ff_hot. This inverter is drawn out here,
 * not gate_inv, so that its PMOS can be 0.18 um long: zen_n is low through
@@ -235,7 +235,11 @@ xnzi  zen_n     zen      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 +     ad=0.145 as=0.145 pd=1.58   ps=1.58
 xpws2 seen_w    gate_weak vbat   vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
-xnws2 seen_w    zen_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
+xnws2 seen_w    zen_n    seen_clr vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
++     ad=0.29  as=0.29  pd=2.58   ps=2.58
+* The weak section can stay on for 45 ns after the sample, while zen is
+* already low, so the clear also waits for its gate to be high.
+xnws3 seen_clr  gate_weak vss    vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
 xkws  seen_w    seen_w_n vbat vss gate_keep side=5
 
