@@ -54,18 +54,15 @@ xg_bat   zen_n     mode_n   en_bat   vbat vss gate_nor2
 * ------------------------------------------------------------------------------
 * The comparator holds trip low until its drain starts, so a trip while
 * rail_go or bat_go is high is the zero crossing of this drain. stop is set
-* while a drain command is high and cleared while both are low. As the last
-* command falls, the set device can stay on for one inverter's delay, so the
-* clear also waits for stop_set_n to be high.
+* while a drain command is high and cleared while both are low; as the last
+* command falls, the set device can stay on for one inverter's delay.
 xg_go    rail_go   bat_go   go_n     vbat vss gate_nor2
 xi_go    go_n      go       vbat vss gate_inv
 xg_set   trip      go       stop_set_n vbat vss gate_nand2
 * about 0.3 ns into the storage node, which sits in the opening path
 xp_stop  stop      stop_set_n vbat   vbat sky130_fd_pr__pfet_01v8 w=2 l=0.15
 +        ad=0.58  as=0.58  pd=4.58 ps=4.58
-xn_stop  stop      go_n     stop_clr vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+        ad=0.58  as=0.58  pd=4.58 ps=4.58
-xn_stop2 stop_clr  stop_set_n vss    vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xn_stop  stop      go_n     vss      vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 +        ad=0.58  as=0.58  pd=4.58 ps=4.58
 xk_stop  stop      stop_b   vbat vss gate_keep
 
