@@ -224,9 +224,9 @@ xnp2  gate_pv  pv_1    vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=1
 * lx_sw fell to -0.14 V meanwhile. The sample has had about 3 ns by then.
 
 * weak section seen on in this packet: set while its gate is low, cleared
-* while zen is low and its gate is high, so set and clear exclude each other. The stored node
-* rests low, so the keeper's output PMOS is on while idle; a node resting
-* high leaked 18 nA through it at ff_hot. This inverter is drawn out here,
+* while zen is low and its gate is high, so set and clear exclude each
+* other. The stored node rests low, so the keeper's output PMOS is on while
+* idle; a node resting high leaked 18 nA through it at ff_hot. This inverter is drawn out here,
 * not gate_inv, so that its PMOS can be 0.18 um long: zen_n is low through
 * every packet.
 xpzi  zen_n     zen      vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
