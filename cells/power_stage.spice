@@ -179,23 +179,8 @@ xnal  above_logic below  vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 * ------------------------------------------------------------------------------
 * PV switch driver, vbat supply
 * ------------------------------------------------------------------------------
-* Mpv is held on and switches only with en, so its driver is small and slow.
-* The shifter is drawn out here without output inverters: its set node,
-* which follows pv_on, drives the first inverter directly.
-xpvi  pv_on_n  pv_on   rail rail sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 nf=1
-+     ad=0.29  as=0.29  pd=2.58   ps=2.58
-xnvi  pv_on_n  pv_on   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
-+     ad=0.145 as=0.145 pd=1.58   ps=1.58
-* pull-downs eight times the pull-ups, as in the shifter
-xnvs  pv_low   pv_on   vss  vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2
-+     ad=0.58  as=1.16  pd=4.58   ps=9.16
-xnvr  pv_high  pv_on_n vss  vss  sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=2
-+     ad=0.58  as=1.16  pd=4.58   ps=9.16
-xpvs  pv_high  pv_low  vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
-+     ad=0.145 as=0.145 pd=1.58   ps=1.58
-xpvr  pv_low   pv_high vbat vbat sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 nf=1
-+     ad=0.145 as=0.145 pd=1.58   ps=1.58
-* 9 fF on pv_high, a nanosecond on its weak rise
+* Mpv is held on, so its driver is small and slow.
+xshpv pv_on    pv_high pv_low   rail vbat vss level_shifter
 xpp1  pv_1     pv_high vbat vbat sky130_fd_pr__pfet_01v8 w=4   l=0.18 nf=1
 +     ad=1.16  as=1.16  pd=8.58   ps=8.58
 xnp1  pv_1     pv_high vss  vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1
@@ -226,9 +211,9 @@ xnp2  gate_pv  pv_1    vss  vss  sky130_fd_pr__nfet_01v8 w=10  l=0.15 nf=1
 * weak section seen on in this packet: set while its gate is low, cleared
 * while zen is low and its gate is high, so set and clear exclude each
 * other. The stored node rests low, so the keeper's output PMOS is on while
-* idle; a node resting high leaked 18 nA through it at ff_hot. This inverter is drawn out here,
-* not gate_inv, so that its PMOS can be 0.18 um long: zen_n is low through
-* every packet.
+* idle; a node resting high leaked 18 nA through it at ff_hot. This
+* inverter is drawn out here, not gate_inv, so that its PMOS can be 0.18 um
+* long: zen_n is low through every packet.
 xpzi  zen_n     zen      vbat    vbat sky130_fd_pr__pfet_01v8 w=1   l=0.18 nf=1
 +     ad=0.29  as=0.29  pd=2.58   ps=2.58
 xnzi  zen_n     zen      vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1

@@ -54,7 +54,7 @@ vgnd    gnd_on_src  0 pwl(0 0 {tgnd_on} 0 {tgnd_on+100p} {vctl_level} {tgnd_off}
 rgnd    gnd_on_src  gnd_on 1k
 vbaton  bat_on_src  0 pwl(0 0 {tbat_on} 0 {tbat_on+100p} {vbat_level} {tbat_off} {vbat_level} {tbat_off+100p} 0)
 rbaton  bat_on_src  bat_on 1k
-* zen high through the packet, cal_clk idle: damp_on alone closes Mdamp
+* zen high through the packet, cal_clk idle: zen's fall closes Mdamp
 vzen    zen_src     0 pwl(0 0 40n 0 40.1n {vbat_level} {tdamp_on} {vbat_level} {tdamp_on+100p} 0)
 rzen    zen_src     zen 1k
 vcal    cal_src     0 0
@@ -182,8 +182,9 @@ let e_cond_bat_pj = e_bat*1e12
 let e_other_pj = e_stage_pj - e_rail_pj - e_cond_gnd_pj - e_cond_pv_pj - e_cond_bat_pj
 let id_bat = @m.xstage.xmbat.msky130_fd_pr__pfet_01v8_hvt[id]
 meas tran q_mbat  integ id_bat from=90n to=1190n
-meas tran i_rail_idle avg i(vrail) from=10n to=45n
-meas tran i_vbat_idle avg i(vmbat) from=10n to=45n
+* idle ends as zen rises at 40 ns and opens Mdamp
+meas tran i_rail_idle avg i(vrail) from=10n to=38n
+meas tran i_vbat_idle avg i(vmbat) from=10n to=38n
 let idle_rail_na = -i_rail_idle*1e9
 let idle_vbat_na = i_vbat_idle*1e9
 let q_rail_pc = -q_rail*1e12
