@@ -105,9 +105,10 @@ The cost of a whole-circuit packet is counted by `make cost`, which runs the rai
 | The same with ngspice's own charge and truncation tolerances (trtol 7), packet times 7 % off (6.4) | 498 | 873 | 96 | 3727 | 1.86 million |
 | The same with ngspice's own charge tolerance and trtol 3 | 498 | 752 | 126 | 3372 | 1.68 million |
 | Before the damper changes: rail switch parked at vbat, leaner sample latch, weak section of Mbat, monotonic trim DAC, on-time and blank of this cut | 513 | 1229 | 187 | 5238 | 2.69 million |
-| This cut: damper, slew capacitor, Mdamp's vbat-domain closing and on-time divider of notes 1.7 to 1.10 and 2.18, sample latch pull-ups of note 5.5 | 537 | 1122 | 152 | 4540 | 2.44 million |
+| Previous cut: damper, slew capacitor, Mdamp's vbat-domain closing and on-time divider of notes 1.7 to 1.10 and 2.18, sample latch pull-ups of note 5.5 | 537 | 1122 | 152 | 4540 | 2.44 million |
+| This cut: the drawn core as its merged extraction, the re-drawn comparator, Mdamp's gate as one NAND of set_n and zen (16 transistors fewer), the weak-seen latch's clear gated by the weak section's gate, the rail switch armed by the drain command | 528 | 1118 | 156 | 4319 | 2.28 million |
 
-The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut is 2.5 times below the first cut on the same bench and 3.0 times below the review's count; against the same bench the aim of a third (2.02 million) is not reached. With TMAX of 40 ns and 60 ns the same bench gave 2.46 million (debug runs): the step is held short by the edges of a packet, not by TMAX. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
+The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut (2.28 million, make cost of 2026-12-21 with the drawn core extracted) is 2.7 times below the first cut on the same bench and 3.2 times below the review's count; against the same bench the aim of a third (2.02 million) is not reached. With TMAX of 40 ns and 60 ns the same bench gave 2.46 million (debug runs): the step is held short by the edges of a packet, not by TMAX. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -117,6 +118,9 @@ The review of the first cut counted about 13,000 iterations and 7.4 million eval
 | 6.4 | With ngspice's own truncation tolerance (trtol 7) the rail window's packet period at tt was 14.1 to 14.5 us against 15.3 to 15.5 us with trtol 2 and a charge tolerance of 1e-16 C, and its efficiency 1 point lower (cost bench and harvest, tt, debug runs). trtol 2 with ngspice's own charge tolerance gave two samples with no drain. | A looser truncation test shortens the integration of the slow ramps and the inductor current enough to move the energy of a packet by several percent. | trtol 3 with ngspice's own charge tolerance: 15.29 and 15.43 us, within 0.2 % of the tight run, at 3372 iterations a packet. |
 | 6.5 | The packet logs of the harvest windows were written to one file named packets_. | ngspice read `$win.txt` as a variable named win.txt. | The file name is written `packets_{$win}.txt`. |
 | 6.6 | With TMAX 40 ns one energize ran for 12 us with no drain (cost bench, tt, debug run); with TMAX 30 ns one on-time came out 20 ns short. | The one-shot's comparator is biased only while it runs, and a long first step after its start settles it wrongly. | TMAX stays 20 ns. |
+| 6.7 | The three-packet cost figure moved by about 4 % with changes that act on no packet, such as a static bias branch (cost bench, tt, schematic, debug runs). | Where the steps happen to fall decides whether an edge is resolved or stepped over. | A six-packet debug copy of the bench is steadier and was used to compare steps; `make cost` keeps its three packets. |
+| 6.8 | The weak-seen latch saw set and clear together for up to 45 ns after each battery sample (cost bench, tt, schematic). | Its clear was gated by zen alone, and the weak section stays on after the sample while zen is already low. | The clear also needs the weak section's gate high. |
+| 6.9 | Taking gnd_off from the Mgnd sense pair's own node lowered the cost but lost 0.7 points in the tt rail window, and an output snap PMOS on the one-shot raised the iterations by 9 % (cost bench and harvest, tt, schematic, debug runs). | The node's 1 um pull-up closes the drain switch later, and the snap's positive feedback is hard for Newton. | Both reverted. About 800 of the 1120 accepted points a packet are 20 ns steps in the wait between packets, which only TMAX sets (note 6.6), so the aim of a third is not reached by the circuits alone. |
 
 ## 7 Start-up and convergence
 
