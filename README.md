@@ -2,7 +2,7 @@
 
 semsol-boost is a light-harvesting boost converter IP on SKY130 for a wireless sensor chip. It draws 10 to 130 uW from a small photovoltaic cell held near its 0.45 V maximum power point, keeps a 1.0 V sensor rail up and sends the surplus to a 1.8 V battery node. Every packet energizes one off-chip 22 uH inductor for a fixed 400 ns, so the inductor reaches about 8 mA from 0.45 V, and the packet is then drained into the rail or the battery. The PV comparator requests packets while the cell is above its regulation point, so the packet frequency alone tracks the PV power, and every switch is sized for the one packet current. The technique is the fixed-energy packet converter of Damodaran Prabha and Rincón-Mora, "Light-Harvesting CMOS Power-Supply System for 0–10-mW Wireless Microsensors".
 
-Every analog block is hand-written SPICE on the kit's devices. This release is the second transistor cut. Its latches are storage nodes with long keepers, set and cleared by devices that are never on together, so a whole-circuit packet costs 2.5 times fewer device evaluations than in the first cut, and en low clears every packet that has not reached Mgnd, so no bench sets an internal node. The rail pair's gate is parked at vbat outside a rail drain, a weak section of Mbat holds lx_sw below its junction at a battery opening, a 314 ohm damper closes from the vbat domain as soon as the sample is taken, and a 3 pF capacitor slows lx_sw at the start of each drain, so lx_sw stays between vbat less 1.95 V and 1.95 V in every nominal run at every corner. The four leaf blocks of the zero-current core (comparator, trim DAC, rail switch and sample latch) are drawn with klayout.db and pass DRC and LVS; the whole circuit still simulates their schematics. The calibration logic, the real-number model and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
+Every analog block is hand-written SPICE on the kit's devices. This release is the second transistor cut. Its latches are storage nodes with long keepers, set and cleared by devices that are never on together, so a whole-circuit packet costs 2.7 times fewer device evaluations than in the first cut, and en low clears every packet that has not reached Mgnd, so no bench sets an internal node. The rail pair's gate is parked at vbat outside a rail drain, through the energize too, a weak section of Mbat holds lx_sw below its junction at a battery opening, a 314 ohm damper closes from the vbat domain as soon as the sample is taken, and a 3 pF capacitor slows lx_sw at the start of each drain, so lx_sw stays between vbat less 1.95 V and 1.95 V in every run at every corner and seed. The four leaf blocks of the zero-current core (comparator, trim DAC, rail switch and sample latch) are drawn with klayout.db and pass DRC and LVS, and every whole-circuit bench simulates them as their extraction. The calibration logic, the real-number model and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
 
 ## 1 Block diagram
 
@@ -31,26 +31,26 @@ The table below gives the steady-state figures, each the rail-share-weighted mea
 
 | Figure | tt | ss_cold | ss_cold, 5 seeds | ff_hot | Limit | Row |
 |---|---|---|---|---|---|---|
-| Battery charging power | 26.2 uW | 26.1 uW | 23.9 to 25.8 uW | 23.5 uW | at least 7 uW | function, function_typical |
-| Efficiency, (rail - vctl + battery) / PV | 86.6 % | 87.0 % | 83.7 to 86.7 % | 83.2 % | at least 60 % (75 % stretch) | efficiency |
-| Average PV voltage | 0.451 V | 0.452 V | 0.447 to 0.452 V | 0.451 V | 0.425 to 0.475 V | vpv_average, vpv_average_mismatch |
-| Controller bias | 1.71 uW | 1.51 uW | 1.32 to 1.60 uW | 2.99 uW | at most 3 uW at tt | bias_power |
-| Packet frequency | 68.0 kHz | 70.9 kHz | 58.3 to 84.4 kHz | 63.4 kHz | | |
-| Highest lx_sw | 1.84 V | 1.80 V | 1.77 to 1.86 V | 1.88 V | at most 1.95 V | lx_sw_max_harvest |
-| vbat less the lowest lx_sw | 1.80 V | 1.75 V | 1.75 to 2.10 V | 1.85 V | at most 1.95 V | lx_sw_low_harvest (nominal runs) |
-| Ring 200 to 400 ns after Mdamp closes | 2.7 mV | 1.4 mV | 1.1 to 9.9 mV | 10.0 mV | at most 20 mV | ring_after_damp |
+| Battery charging power | 24.95 uW | 24.81 uW | 23.89 to 25.57 uW | 23.35 uW | at least 7 uW | function, function_typical |
+| Efficiency, (rail - vctl + battery) / PV | 85.2 % | 85.2 % | 83.9 to 86.5 % | 83.2 % | at least 60 % (75 % stretch) | efficiency |
+| Average PV voltage | 0.451 V | 0.452 V | 0.447 to 0.453 V | 0.451 V | 0.425 to 0.475 V | vpv_average, vpv_average_mismatch |
+| Controller bias | 2.10 uW | 1.94 uW | 1.66 to 2.11 uW | 3.40 uW | at most 3 uW at tt | bias_power |
+| Packet frequency | 67.2 kHz | 71.9 kHz | 57.7 to 82.1 kHz | 62.7 kHz | | |
+| Highest lx_sw | 1.85 V | 1.81 V | 1.81 to 1.87 V | 1.88 V | at most 1.95 V | lx_sw_max_harvest |
+| vbat less the lowest lx_sw | 1.80 V | 1.75 V | 1.75 V | 1.85 V | at most 1.95 V | lx_sw_low_harvest |
+| Ring 200 to 400 ns after Mdamp closes | 1.8 mV | 1.4 mV | 1.1 to 1.7 mV | 5.1 mV | at most 20 mV | ring_after_damp |
 | Wrong packets | 0 | 0 | 0 | 0 | 0 | wrong_packets_harvest, wrong_packets_harvest_mismatch |
 
-Each window skips 3 packets, measures 8 and stops at the sample of its last measured packet; the plan's windows measure 40 (pending row harvest-windows). The lx_sw rows are judged on the nominal runs; one ss_cold seed reaches 2.10 V for vbat less the lowest lx_sw, which stands in the pending list (lx-sw-seeds).
+Each window skips 3 packets, measures 8 and stops at the sample of its last measured packet; the plan's windows measure 40 (pending row harvest-windows). The controller bias counts the vctl supply, the battery's idle draw, the comparator's legs (the voltage across each leg resistor times the conductance of a replica resistor in the bench) and the battery draw while a packet is armed, from a quiet part of its energize; the rail sense leg held at the rail before its drain, about 0.08 uW, is not counted. The lx_sw rows are judged on the nominal runs, and every seed stays within them too.
 
 ### 2.2 Load step, 130 uW PV, 10 uW to 60 uW (bench loadstep)
 
 | Figure | tt | ss_cold | ss_cold, 5 seeds | ff_hot | Limit | Row |
 |---|---|---|---|---|---|---|
-| Rail error from the set point | 6.17 mV | 6.11 mV | 6.66 to 10.50 mV | 6.36 mV | at most 30 mV | rail_load_step, rail_load_step_mismatch |
-| Highest lx_sw | 1.84 V | 1.80 V | 1.78 to 1.86 V | 1.87 V | at most 1.95 V | lx_sw_max_loadstep |
-| vbat less the lowest lx_sw | 1.80 V | 1.75 V | 1.75 to 2.10 V | 1.85 V | at most 1.95 V | lx_sw_low_loadstep (nominal runs) |
-| Packets in the lower and upper runs | 18 | 17 | 20 to 27 | 18 | | |
+| Rail error from the set point | 6.24 mV | 6.13 mV | 5.98 to 9.36 mV | 6.31 mV | at most 30 mV | rail_load_step, rail_load_step_mismatch |
+| Highest lx_sw | 1.85 V | 1.81 V | 1.81 to 1.89 V | 1.88 V | at most 1.95 V | lx_sw_max_loadstep |
+| vbat less the lowest lx_sw | 1.80 V | 1.75 V | 1.75 V | 1.85 V | at most 1.95 V | lx_sw_low_loadstep |
+| Packets in the lower and upper runs | 17 | 17 | 18 to 25 | 19 | | |
 | Wrong packets | 0 | 0 | 0 | 0 | 0 | wrong_packets_loadstep, wrong_packets_loadstep_mismatch |
 
 The lower-edge run starts above the band, so that its first packet steers to the battery. A bench current then pushes the rail until the steering reaches the battery, pulls 10 mA for 10 us, and pulls 0.5 mA until the steering changes to the rail, so every seed meets its own threshold; the load steps from 10 uW to 60 uW at 15 us, and the run stops 100 us after the steering change. The upper-edge run starts with the rail steering at 10 uW.
@@ -59,46 +59,47 @@ The lower-edge run starts above the band, so that its first packet steers to the
 
 | Figure | tt | ss_cold | ff_hot | Limit | Row |
 |---|---|---|---|---|---|
-| Shortest idle between packets after en rises | 1030 ns | 1359 ns | 790 ns | at least 300 ns | enable_idle |
-| Charge through Mgnd and an output switch at once | 0.92 pC | 0.38 pC | 19.1 pC | at most 5 pC | enable_overlap (unmet at ff_hot) |
-| Highest lx_sw, starts and en falling | 1.84 V | 1.80 V | 1.88 V | at most 1.95 V | enable_fall_lx_max |
+| Shortest idle between packets after en rises | 1031 ns | 1370 ns | 790 ns | at least 300 ns | enable_idle |
+| Charge through Mgnd and an output switch at once | 0.78 pC | 0.28 pC | 0.74 pC | at most 5 pC | enable_overlap |
+| Highest lx_sw, starts and en falling | 1.86 V | 1.84 V | 1.88 V | at most 1.95 V | enable_fall_lx_max |
 | vbat less the lowest lx_sw, starts and en falling | 1.80 V | 1.75 V | 1.85 V | at most 1.95 V | enable_lx_low |
-| Packets sampled after en falls mid-packet | 1 | 1 | 0 | exactly 1 | enable_fall_finishes (unmet at ff_hot) |
-| Packets after en rises from a stuck packet | 0 | 2 | 3 | at least 1 | enable_from_stuck (unmet at tt) |
+| Packets sampled after en falls mid-packet | 1 | 1 | 1 | exactly 1 | enable_fall_finishes |
+| Packets after en rises from a stuck packet | 1 | 1 | 1 | at least 1 | enable_from_stuck |
 | Wrong packets | 0 | 0 | 0 | 0 | wrong_packets_enable |
-| Idle current into the rail pin, vctl apart | 0.042 uA | 0.035 uA | 0.063 uA | at most 1 uA | idle_rail |
+| Idle current into the rail pin, vctl apart | 0.042 uA | 0.035 uA | 0.058 uA | at most 1 uA | idle_rail |
 | Idle current into the vbat pin | 0.005 uA | 0.0004 uA | 0.47 uA | at most 1 uA | idle_vbat |
 
-No bench sets an internal node of the IP. The stuck start has en high at the operating point, reached through .nodeset, which only steers the solver. At ss_cold and ff_hot it lands on a stuck packet whose Mgnd-seen latch is set, and packets follow en. At tt the operating point with en high does not converge, and ngspice's transient fallback starts from a collapsed rail, so no packet follows within the run.
+No bench sets an internal node of the IP. The stuck start has en high at the operating point, where the latches that en low would clear have nothing to set them, so the bench tries four DC iteration limits and goes on only from an operating point that holds the packet latch set, the one-shot done, Mgnd neither seen nor on and the rail at its precharge; with none, the row fails. The stuck run stops at the first sample after en rises.
 
 ### 2.4 Zero-current core (bench zcs_trim)
 
 | Figure | tt | ss_cold | ss_cold, 20 seeds | ff_hot | Limit | Row |
 |---|---|---|---|---|---|---|
-| Rail opening current at code 16 (positive: opened early) | -0.060 mA | 0.025 mA | -1.33 to 2.12 mA | -0.228 mA | printed | zcs_untrimmed |
-| Rail opening current after the search | 0.341 mA | 0.156 mA | 0.130 to 0.433 mA | 0.228 mA | at most 0.8 mA | zcs_trimmed |
-| Searched rail code | 16 | 16 | 10 to 25 | 15 | 1 to 30 | trim_rail_in_range |
-| Searched battery code (first late code) | 16 | 8 | | 12 | 1 to 30 | trim_bat_in_range |
-| Highest lx_sw over the battery search | 1.89 V | 1.90 V | | 1.90 V | at most 1.95 V | battery_search_lx_max |
+| Rail opening current at code 16 (positive: opened early) | 0.725 mA | 0.539 mA | -1.026 to 1.048 mA | 0.814 mA | printed | zcs_untrimmed |
+| Rail opening current after the search | 0.275 mA | 0.277 mA | 0.104 to 0.446 mA | 0.401 mA | at most 0.8 mA | zcs_trimmed |
+| Searched rail code | 19 | 19 | | 19 | 1 to 30 | trim_rail_in_range |
+| Battery opening current at code 16 (positive: opened early) | 0.537 mA | 1.022 mA | | -0.325 mA | printed | |
+| Searched battery code (first late code) | 22 | 22 | | 16 | 1 to 30 | trim_bat_in_range |
+| Highest lx_sw over the battery search | 1.84 V | 1.80 V | | 1.89 V | at most 1.95 V | battery_search_lx_max |
 | Sample with +0.2 mA and -0.2 mA left, rail drain | 1, 0 | 1, 0 | | 1, 0 | 1, 0 | sample_reads_early, sample_reads_late |
-| Sample with +0.2 mA and -0.2 mA left, battery drain | 1, 1 | 0, 0 | | 1, 0 | printed | |
+| Sample with +0.2 mA and -0.2 mA left, battery drain | 1, 0 | 0, 0 | | 1, 1 | printed | |
 
-The search codes and the zcs_trimmed row come from the schematic; the specification holds zcs_trimmed on the extracted core (pending row extracted-core). The seeds run only the rail search, the one part that their rows judge. The battery known answer at plus and minus 0.2 mA decides on a few millivolts, because the weak section of Mbat holds lx_sw within its current times about 50 ohm of vbat, and is printed but held by no row.
+Every figure in this table comes from the extracted core. The seeds run only the rail search, the one part that their rows judge. The battery known answer at plus and minus 0.2 mA decides on a few millivolts, because the weak section of Mbat holds lx_sw within its current times about 50 ohm of vbat, and is printed but held by no row. The planted fault sample_inputs_swapped, which swaps the lx_sw and rail inputs where the core instantiates its sample latch, turns sample_reads_early from 1 to 0.
 
 ### 2.5 Cost of a packet (make cost)
 
 | Figure | First cut | This cut |
 |---|---|---|
-| Transistors | 569 | 537 |
-| Accepted time points a packet | 2619 | 1122 |
-| Newton iterations a packet | 10,676 | 4540 |
-| Device evaluations a packet | 6.07 million | 2.44 million |
+| Transistors | 569 | 528 |
+| Accepted time points a packet | 2619 | 1118 |
+| Newton iterations a packet | 10,676 | 4319 |
+| Device evaluations a packet | 6.07 million | 2.28 million |
 
-Both come from `make cost` at tt on the schematic. The plan's aim of a third of the first cut is not reached (pending row packet-cost); the design notes, section 6, give every step. A whole rail cycle at tt (`make cycle`) ran over 160 CPU minutes on this day without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
+Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as its merged extraction (run of 2026-12-21). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at tt (`make cycle`) ran over 160 CPU minutes on 2026-12-21, on an earlier cut, without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 
-The four leaf blocks of the zero-current core are drawn by layout/zcs_core.py with klayout.db. The comparator has unit devices, its input pairs interdigitated ABBA, each leg mirrored about its pair, the shared sinks interleaved on one diffusion and dummy gates beside each matched piece. The trim DAC's units lie in a mirrored common-centroid line. The rail pair is three rows of 200 fingers on shared diffusion under interleaved metal3 stripes, and the sample latch's StrongARM halves mirror about its tail with each node pair on one shared track. `make layout` writes the GDS into build/gds. The picture below is doc/zcs_core_layout.png, with the rail switch at the bottom, then the sample latch, the comparator and the trim DAC.
+The four leaf blocks of the zero-current core are drawn by layout/zcs_core.py with klayout.db. The comparator has unit devices, its input pairs interdigitated ABBA, each leg mirrored about its pair, the shared sinks interleaved on one diffusion and dummy gates beside each matched piece. The trim DAC's units lie in a mirrored common-centroid line. The rail pair is three rows of 200 fingers on shared diffusion under interleaved metal3 stripes, and the sample latch's StrongARM halves mirror about its tail with each node pair on one shared track. `make layout` writes the GDS into build/gds, and `make extracted` extracts each cell with `signoff extract` and merges each transistor's fingers into one device of their summed width and junctions, with nf set to their count (layout/merge_fingers.py), into build/merged. Magic gives one device a finger, 667 for the rail switch's 20; merged, the rail switch has 34 and the comparator 50, and every wire capacitor stays. Both configurations name the merged netlists as the cells' extraction, and LVS and the capacitance check of signoff/zcs_core.toml pass on them. The picture below is doc/zcs_core_layout.png, with the rail switch at the bottom, then the sample latch, the comparator and the trim DAC.
 
 ![Drawn zero-current core cells](doc/zcs_core_layout.png)
 
@@ -116,11 +117,11 @@ The table below gives the checks of signoff/zcs_core.toml in the sign-off run; i
 | sample_battery_late | sample of a battery drain 25 mV under its trip | reads late | pass |
 | Planted fault pair_wells_merged | the input pair's pieces in one nwell | caught by LVS | caught |
 
-The trim DAC reaches code 16 as code 15 plus one unit and code 17 as code 16 plus one unit, so it is monotonic at mid-scale whatever the mismatch. The extraction gives one device for each finger (667 MOS for the rail switch's 20), and its wire slows the drawn blocks against their schematics: the comparator takes 183 ns from threshold to trip at tt against 68.5 ns, and the sample latch 6.9 ns from trigger to decision against 3.7 ns (zcs_comparator and zcs_sample block benches at tt, runs of 2026-12-21 outside the sign-off). The whole circuit therefore does not simulate the drawn blocks yet (pending row extracted-core).
+The trim DAC reaches code 16 as code 15 plus one unit and code 17 as code 16 plus one unit, so it is monotonic at mid-scale whatever the mismatch. The comparator's channel is drawn with each leg ending in its pair and the high-impedance nets on the lowest tracks: on its extraction it takes 56 ns from threshold to trip at tt, and its fixed offsets (29 units on the rail leg, 44 on the battery leg) are centred on the extracted cell, so its schematic opens early (zcs_comparator block bench at tt, run of 2026-12-21 outside the sign-off).
 
 ### 2.7 Crossed corners (make crossed)
 
-Each block's shortest bench ran once at five crossed corners; doc/crossed_corners.md holds the table. The power stage and the on-time generator of this cut, and the zero-current core's supply bench, ran again there: the lowest lx_sw stays at or above 0 V, the on-time runs 373 to 416 ns, and the core draws 0.29 uA from vbat while idle at ff, 0.95 V, 1.75 V, 70 C. The rail comparator's thresholds sit 5.88 mV either side of the set point against the plan's 5 mV (pending row crossed-rail-hysteresis).
+Each block's shortest bench ran once at five crossed corners; doc/crossed_corners.md holds the table. The power stage and the on-time generator of this cut, and the zero-current core's supply bench, ran again there: the lowest lx_sw stays at or above 0 V, the on-time runs 373 to 416 ns, and the core draws 0.29 uA from vbat while idle at ff, 0.95 V, 1.75 V, 70 C. The rail comparator's thresholds sit 5.88 mV either side of the set point against the plan's 5 mV (pending row crossed-rail-hysteresis). The drawn core's block benches (zcs_comparator, zcs_sample and zcs_core_supply) ran again at the five crossed corners on its merged extraction, and none stops working or misses a row there.
 
 ### 2.8 Run times
 
