@@ -50,10 +50,10 @@ BLOCKS  := bias_mirror level_shifter on_time pv_comparator rail_comparator \
 crossed: extracted
 	signoff sim benches/crossed.toml $(BLOCKS) --corner $(CROSSED) --samples 0 -j 2 --out build/signoff/crossed
 
-# drawn zero-current core, GDS into build/gds, and the extraction of the
-# cells whose fingers are merged, into build/merged (make extracted)
+# drawn zero-current core, GDS into build/gds, and its extraction with
+# each transistor's fingers merged into build/merged (make extracted)
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-MERGED := zero_current_comparator rail_switch sample_latch
+DRAWN := trim_dac zero_current_comparator rail_switch sample_latch
 
 .PHONY: layout extracted
 layout:
@@ -61,7 +61,7 @@ layout:
 
 extracted: layout
 	rm -rf build/extracted build/merged
-	signoff extract layout/extract.toml $(MERGED)
-	for cell in $(MERGED); do \
+	signoff extract layout/extract.toml $(DRAWN)
+	for cell in $(DRAWN); do \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done

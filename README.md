@@ -95,7 +95,7 @@ Every figure in this table comes from the extracted core. The seeds run only the
 | Newton iterations a packet | 10,676 | 4319 |
 | Device evaluations a packet | 6.07 million | 2.28 million |
 
-Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as its merged extraction (run of 2026-12-21). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at tt (`make cycle`) ran over 160 CPU minutes on 2026-12-21, on an earlier cut, without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
+Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-21). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at tt (`make cycle`) ran over 160 CPU minutes on 2026-12-21, on an earlier cut, without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 

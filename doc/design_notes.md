@@ -108,7 +108,7 @@ The cost of a whole-circuit packet is counted by `make cost`, which runs the rai
 | Previous cut: damper, slew capacitor, Mdamp's vbat-domain closing and on-time divider of notes 1.7 to 1.10 and 2.18, sample latch pull-ups of note 5.5 | 537 | 1122 | 152 | 4540 | 2.44 million |
 | This cut: the drawn core as its merged extraction, the re-drawn comparator, Mdamp's gate as one NAND of set_n and zen (16 transistors fewer), the weak-seen latch's clear gated by the weak section's gate, the rail switch armed by the drain command | 528 | 1118 | 156 | 4319 | 2.28 million |
 
-The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut (2.28 million, make cost of 2026-12-21 with the drawn core extracted) is 2.7 times below the first cut on the same bench and 3.2 times below the review's count; against the same bench the aim of a third (2.02 million) is not reached. With TMAX of 40 ns and 60 ns the same bench gave 2.46 million (debug runs): the step is held short by the edges of a packet, not by TMAX. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
+The review of the first cut counted about 13,000 iterations and 7.4 million evaluations a packet on the harvest deck; `make cost` counts the rail window alone, which has fewer iterations a packet. This cut (2.28 million, make cost of 2026-12-21 with the drawn core as its merged extraction) is 2.7 times below the first cut on the same bench and 3.2 times below the review's count; against the same bench the aim of a third (2.02 million) is not reached. With TMAX of 40 ns and 60 ns the same bench gave 2.46 million (debug runs): the step is held short by the edges of a packet, not by TMAX. The blocks added for the review's findings brought back about 1900 iterations a packet: the rail pair's gate now swings from vbat, the weak section of Mbat and its detector switch after every battery drain, and the sample latch and trigger store on capacitors.
 
 | # | Failure | Cause | Fix |
 |---|---|---|---|
@@ -161,4 +161,4 @@ Each note below comes from the trim_dac and zcs_comparator block benches and fro
 | 8.15 | The extracted comparator took 183 ns from threshold to trip against 68.5 ns on the schematic (zcs_comparator, tt, code 16). | Wire on the first stage's high-impedance output: 76 fF of channel wire on out and drain_rail against about 12 fF of devices. With every wire capacitor removed the extraction gave 69.3 ns, so the one device a finger is not the cause. | The channel re-drawn with the legs ending in their pairs and the high-impedance nets on the lowest tracks (56 ns on the same bench), a 2 uA second stage, and the fixed offsets re-centred on the extracted cell: 29 units on the rail leg and 44 on the battery leg. On the schematic these offsets open early. |
 | 8.16 | Whole-circuit runs could not take the extraction: the rail switch extracts as 667 transistors for its 20, the comparator as 144 for 38. | Magic gives each finger its own device. | make extracted merges the fingers of each device into one with their summed width and junctions and nf set to their count (layout/merge_fingers.py); LVS and the capacitance check of signoff/zcs_core.toml pass on the merged netlists, which keep every wire capacitor. A first merge without nf gave a 3000 um device that no model bin takes. |
 | 8.17 | harvest and zcs_trim read the comparator's leg and stage currents from device probes named as in the schematic, which the extraction renumbers, so every run on the extracted core was voided. | Device probes reach only schematic names. | Each leg's current is the voltage across its resistor, an inner net that the extraction keeps, times the conductance of a replica resistor in the bench. The stages count with the battery draw while the packet is armed, from a quiet part of the energize, less the idle draw. |
-| 8.18 | With its fingers merged, the drawn trim DAC stepped 1.58 LSB from code 15 to 16 on the rail and 1.56 LSB on the battery in one of 20 seeds at tt, against 1.5 LSB (signoff/zcs_core.toml in the sign-off run of 2026-12-21 before release). | A merged device takes one mismatch draw for all its fingers, where Magic's netlist gives each finger its own, as the kit's model does for the drawn units; the spread is the same in law but the seeds land differently, and the DAC's mid-scale margin is thin. | The trim DAC keeps Magic's netlist, one device a finger, in every configuration (75 devices against 53 merged); the merge stays for the comparator, the rail switch and the sample latch, where it pays. |
+| 8.18 | With its fingers merged, the drawn trim DAC stepped up to 1.58 LSB from code 15 to 16 on the rail and 1.56 LSB on the battery, two of 20 seeds at tt over 1.5 LSB each (signoff/zcs_core.toml in the sign-off runs of 2026-12-21). On Magic's netlist, one device a finger, the same rows gave 0.63 to 1.32 LSB at tt, but the whole circuit then lost its stuck start at tt in the enable bench and the rail known answer at ss_cold in zcs_trim (sign-off run of 2026-12-21, not kept). | A merged device takes one mismatch draw for all its fingers, where Magic's netlist gives each finger its own; the spread is the same in law but the seeds land differently, so the DAC's mid-scale margin is thin. The stuck start rests on the solver's path (note 7.10) and the known answer on a few millivolts. | Open: the DAC stays merged like the other drawn cells, and the two rows stand in the pending list with their figures. |
