@@ -23,7 +23,7 @@ Every analog block is hand-written SPICE on the kit's devices. This release is t
 
 ## 2 Results
 
-Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). Unless a table says otherwise, a figure comes from the sign-off run of 2026-12-21 on this release (`.ci/run` on a clean clone, which runs `signoff run` on every configuration in signoff/ on 8 cores). Every unmet row stands in signoff/pending with its figure and reason.
+Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62 and 868d313, which runs `signoff run` on every configuration in signoff/ on 8 cores; both gave the same figures). Every unmet row stands in signoff/pending with its figure and reason.
 
 ### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
 
@@ -84,6 +84,18 @@ No bench sets an internal node of the IP. The stuck start has en high at the ope
 | Sample with +0.2 mA and -0.2 mA left, rail drain | 1, 0 | 1, 0 | | 1, 0 | 1, 0 | sample_reads_early, sample_reads_late |
 | Sample with +0.2 mA and -0.2 mA left, battery drain | 1, 0 | 0, 0 | | 1, 1 | printed | |
 
+The table below sets the extracted core beside its own schematic, both at code 16 in the harvest and both searched in zcs_trim. The extracted figures come from the sign-off run; the schematic ones from `signoff sim` with `--schematic` on the same cells (runs of 2026-12-21, nominal, outside the sign-off). The comparator's fixed offsets are centred on the extraction, whose wire delays the trip by about 80 ns, so the schematic comparator opens early at code 16 and its searches end four to nine codes higher.
+
+| Figure | Extracted, tt | Schematic, tt | Extracted, ss_cold | Schematic, ss_cold | Extracted, ff_hot | Schematic, ff_hot |
+|---|---|---|---|---|---|---|
+| Rail opening current at code 16 | 0.725 mA | 2.178 mA | 0.539 mA | 1.963 mA | 0.814 mA | 2.143 mA |
+| Searched rail code | 19 | 24 | 19 | 25 | 19 | 23 |
+| Rail opening current after the search | 0.275 mA | 0.270 mA | 0.277 mA | 0.182 mA | 0.401 mA | 0.243 mA |
+| Battery opening current at code 16 | 0.537 mA | 3.778 mA | 1.022 mA | 4.016 mA | -0.325 mA | 3.112 mA |
+| Searched battery code | 22 | 31 | 22 | 31 (known answer not measured) | 16 | 25 |
+| Harvest efficiency, codes at 16 | 85.2 % | 81.3 % | 85.2 % | | 83.2 % | |
+| Highest lx_sw in the harvest, codes at 16 | 1.85 V | 2.10 V | 1.81 V | | 1.88 V | |
+
 Every figure in this table comes from the extracted core. The seeds run only the rail search, the one part that their rows judge. The battery known answer at plus and minus 0.2 mA decides on a few millivolts, because the weak section of Mbat holds lx_sw within its current times about 50 ohm of vbat, and is printed but held by no row. The planted fault sample_inputs_swapped, which swaps the lx_sw and rail inputs where the core instantiates its sample latch, turns sample_reads_early from 1 to 0.
 
 ### 2.5 Cost of a packet (make cost)
@@ -95,7 +107,7 @@ Every figure in this table comes from the extracted core. The seeds run only the
 | Newton iterations a packet | 10,676 | 4319 |
 | Device evaluations a packet | 6.07 million | 2.28 million |
 
-Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-21). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at tt (`make cycle`) ran over 160 CPU minutes on 2026-12-21, on an earlier cut, without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
+Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-21). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at 35 uW load lasts about 7.3 ms and 500 packets, about 2.6 CPU hours at this cut's cost; `make cycle` at tt ran over 160 CPU minutes on an earlier cut and 47 minutes on this one on 2026-12-21 without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 
@@ -109,15 +121,16 @@ The table below gives the checks of signoff/zcs_core.toml in the sign-off run; i
 |---|---|---|---|
 | DRC, KLayout and Magic | 0 errors in all four cells | 0 | pass |
 | LVS | all four cells match | match | pass |
-| trim_rail_step_into_16, trim_rail_step_from_16 | mid-scale steps, 20 seeds at every corner | 0.5 to 1.5 LSB | pass |
-| trim_bat_step_into_16, trim_bat_step_from_16 | mid-scale steps, 20 seeds at every corner | 0.5 to 1.5 LSB | pass |
+| trim_rail_step_from_16, trim_bat_step_from_16 | mid-scale steps from code 16, 20 seeds at every corner | 0.5 to 1.5 LSB | pass |
+| trim_rail_step_into_16 | rail step from code 15 to 16, 20 seeds at every corner | 0.5 to 1.5 LSB | unmet: up to 1.58 LSB in two seeds at tt |
+| trim_bat_step_into_16 | battery step from code 15 to 16, 20 seeds at every corner | 0.5 to 1.5 LSB | unmet: up to 1.56 LSB in two seeds at tt |
 | trim_rail_isolation, trim_bat_isolation | current in the idle leg's tap | at most 1 nA | pass |
 | zcs_comparator_idle | current with the comparator disabled | at most 1000 nA | pass |
 | rail_pair_resistance | rail pair on-resistance at tt, capacitance-only extraction | at most 7 ohm | pass |
 | sample_battery_late | sample of a battery drain 25 mV under its trip | reads late | pass |
 | Planted fault pair_wells_merged | the input pair's pieces in one nwell | caught by LVS | caught |
 
-The trim DAC reaches code 16 as code 15 plus one unit and code 17 as code 16 plus one unit, so it is monotonic at mid-scale whatever the mismatch. The comparator's channel is drawn with each leg ending in its pair and the high-impedance nets on the lowest tracks: on its extraction it takes 56 ns from threshold to trip at tt, and its fixed offsets (29 units on the rail leg, 44 on the battery leg) are centred on the extracted cell, so its schematic opens early (zcs_comparator block bench at tt, run of 2026-12-21 outside the sign-off).
+The trim DAC reaches code 16 as code 15 plus one unit and code 17 as code 16 plus one unit, so it is monotonic at mid-scale whatever the mismatch. Its steps into code 16 exceed 1.5 LSB in two of 20 seeds at tt on the merged extraction, which takes one mismatch draw a merged device; on Magic's netlist, one device a finger, they held at 0.63 to 1.32 LSB, but that netlist cost the whole circuit its stuck start at tt and a known answer at ss_cold in a sign-off run of the same day (design notes, 8.18; pending list). The comparator's channel is drawn with each leg ending in its pair and the high-impedance nets on the lowest tracks: on its extraction it takes 56 ns from threshold to trip at tt, and its fixed offsets (29 units on the rail leg, 44 on the battery leg) are centred on the extracted cell, so its schematic opens early (zcs_comparator block bench at tt, run of 2026-12-21 outside the sign-off).
 
 ### 2.7 Crossed corners (make crossed)
 
@@ -125,20 +138,20 @@ Each block's shortest bench ran once at five crossed corners; doc/crossed_corner
 
 ### 2.8 Run times
 
-The sign-off run of this release (`.ci/run` on a clean clone, 8 cores) took 2433 s of wall time and printed 12,383 s (3.4 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1387 s of it and its planted fault 203 s. The table below gives the summed wall time of each bench's runs in that run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
+The sign-off run of this release (`.ci/run` on a clean clone of commit 868d313, 8 cores, with other simulations sharing the machine) took 2177 s of wall time and printed 12,397 s (3.4 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1570 s of wall time and its planted fault 205 s. An earlier whole run on the same circuits and benches (commit 5d9bc62, which differs only in documents and in the trim DAC's pending rows) printed 10,075 s (2.8 hours) on the same machine under lighter load, so the CPU seconds of a run vary by about a fifth with the load. The table below gives the summed wall time of each bench's runs in the release run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
 
 | Bench | Runs | Summed wall time | Mean a run |
 |---|---|---|---|
-| harvest | 8 | 2970 s | 371 s |
-| loadstep | 8 | 4846 s | 605 s |
-| zcs_trim | 23 | 1793 s | 77 s |
-| enable | 3 | 729 s | 243 s |
+| harvest | 8 | 4440 s | 555 s |
+| loadstep | 8 | 4952 s | 619 s |
+| zcs_trim | 23 | 1662 s | 72 s |
+| enable | 3 | 677 s | 226 s |
 | idle | 3 | 30 s | 10 s |
-| trim_dac (drawn core) | 23 | 382 s | 16 s |
-| zcs_comparator (drawn core, extracted) | 3 | 2017 s | 672 s |
-| rail_switch and zcs_sample (drawn core, extracted) | 4 | 125 s | 31 s |
+| trim_dac (drawn core, extracted) | 23 | 224 s | 10 s |
+| zcs_comparator (drawn core, extracted) | 3 | 860 s | 287 s |
+| rail_switch and zcs_sample (drawn core, extracted) | 4 | 18 s | 5 s |
 
-The 3.4 CPU hours stand against the plan's 3 hours for this milestone, so CI fits its 120 minutes on this 8-core machine but not on two cores (pending row ci-time). The load-step seeds now meet their own thresholds instead of running out their 0.4 ms, and zcs_trim's seeds run only the rail search; the extracted comparator bench still runs 11 minutes a corner.
+Against the plan's 3 CPU hours for this milestone, the release run is over and the earlier run under (pending row ci-time). Both fit CI's 120 minutes on this 8-core machine, and the release run's CPU time, spread over two cores, is 103 minutes. The comparator's block bench runs 5 minutes a corner on the merged extraction, against 11 on Magic's netlist.
 
 ## 3 Tools
 
