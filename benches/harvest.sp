@@ -13,7 +13,8 @@ semsol-boost harvest bench
 * precharge: rail outside the band, PV at its trip
 .ic v(railn)={vdd+prail} v(railc)={vdd+prail} v(pvn)=0.462 v(pv)=0.462
 
-* replicas of the comparator's leg resistors, 0.1 V across each
+* Replicas of the comparator's leg resistors, 0.1 V across each. Their sizes
+* copy xrr_* and xrb_* in the comparator cell and must change with them.
 vrep_rail rep_rail_a 0 {vdd}
 vrep_rail_b rep_rail_b 0 {vdd - 0.1}
 xrep_rail rep_rail_a rep_rail_b 0 sky130_fd_pr__res_high_po w=0.69 l=66.8

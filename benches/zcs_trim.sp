@@ -49,7 +49,8 @@ rbb    vbat_ext vbat 20m
 
 rbg    vss    0      20m
 
-* replicas of the comparator's leg resistors, 0.1 V across each
+* Replicas of the comparator's leg resistors, 0.1 V across each. Their sizes
+* copy xrr_* and xrb_* in the comparator cell and must change with them.
 vrep_rail   rep_rail_a 0 {vdd}
 vrep_rail_b rep_rail_b 0 {vdd - 0.1}
 xrep_rail   rep_rail_a rep_rail_b 0 sky130_fd_pr__res_high_po w=0.69 l=66.8
@@ -242,7 +243,8 @@ while step < 6
       let t_b0 = t_off_rail + 10n
       let t_b1 = t_off_rail + 60n
       * legs from the voltage across their resistors and the replica's
-      * conductance, stages from the core's whole battery draw
+      * conductance, stages from the battery pin's whole draw, which also
+      * holds the power stage's static current
       let g_rail = abs(i(vrep_rail)[0])/0.1
       let p_rail = v(rail)*g_rail*(v(xzcs.xcmp.feed_rail) - v(xzcs.tap_rail))
       let p_lx = v(lx_sw)*g_rail*(v(xzcs.xcmp.lx_rail) - v(xzcs.xcmp.sense_rail))
