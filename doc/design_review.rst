@@ -198,7 +198,8 @@ The first transistor cut was reviewed after it landed, by reading its
 netlists and benches, by short simulations at tt, ff_hot and four crossed
 corners, and by a count of the time points, iterations and transistors of a
 packet. The table below holds its findings, the fix built for each and the
-row or run that covers it. Figures come from the schematic.
+row or run that covers it, and one later finding on the drawn core (T12).
+Figures come from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +301,13 @@ row or run that covers it. Figures come from the schematic.
        devices that are never on together.
      - Rows wrong_packets_harvest, wrong_packets_loadstep and
        wrong_packets_enable at every corner and seed.
+   * - T12
+     - The finger-merged extraction takes each device's corner threshold
+       shift at its summed width; on Magic's per-finger netlist code 16 opens
+       late at ss_cold.
+     - moderate
+     - ss and ff figures stated for the merged netlist.
+     - No bench runs the per-finger netlist.
 
 5 Review runs of the first cut
 ==============================

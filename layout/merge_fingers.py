@@ -8,6 +8,8 @@
 # writes each group of fingers with the same model, gate, bulk, length and
 # drain-source pair as one device of their summed width and junctions, with
 # nf set to their count, since the kit's models bin on the finger width.
+# Their corner threshold shift follows the summed width, though, so at ss
+# and ff a merged group of narrow fingers acts as one wide device.
 # Every other line, the wiring capacitance included, is copied unchanged.
 #
 # usage: merge_fingers.py EXTRACTED.spice MERGED.spice

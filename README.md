@@ -2,9 +2,9 @@
 
 semsol-boost is a light-harvesting boost converter IP on SKY130 for a wireless sensor chip. It draws 10 to 130 uW from a small photovoltaic cell held near its 0.45 V maximum power point, keeps a 1.0 V sensor rail up and sends the surplus to a 1.8 V battery node. Every packet energizes one off-chip 22 uH inductor for a fixed 400 ns, so the inductor reaches about 8 mA from 0.45 V, and the packet is then drained into the rail or the battery. The PV comparator requests packets while the cell is above its regulation point, so the packet frequency alone tracks the PV power, and every switch is sized for the one packet current. The technique is the fixed-energy packet converter of Damodaran Prabha and Rincón-Mora, "Light-Harvesting CMOS Power-Supply System for 0–10-mW Wireless Microsensors".
 
-Every analog block is hand-written SPICE on the kit's devices. This release is the second transistor cut. Its latches are storage nodes with long keepers, set and cleared by devices that are never on together, so a whole-circuit packet costs 2.7 times fewer device evaluations than in the first cut, and en low clears every packet that has not reached Mgnd, so no bench sets an internal node. The rail pair's gate is parked at vbat outside a rail drain, through the energize too, a weak section of Mbat holds lx_sw below its junction at a battery opening, a 314 ohm damper closes from the vbat domain as soon as the sample is taken, and a 3 pF capacitor slows lx_sw at the start of each drain, so lx_sw stays between vbat less 1.95 V and 1.95 V in every run at every corner and seed. The four leaf blocks of the zero-current core (comparator, trim DAC, rail switch and sample latch) are drawn with klayout.db and pass DRC and LVS, and every whole-circuit bench simulates them as their extraction. The calibration logic, the real-number model and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
+Every analog block is hand-written SPICE on the kit's devices. This release is the second transistor cut. Its latches are storage nodes with long keepers, set and cleared by devices that are never on together, so a whole-circuit packet costs 2.7 times fewer device evaluations than in the first cut, and en low clears every packet that has not reached Mgnd, so no bench sets an internal node. The rail pair's gate is parked at vbat outside a rail drain, through the energize too, a weak section of Mbat holds lx_sw below its junction at a battery opening, a 314 ohm damper closes from the vbat domain as soon as the sample is taken, and a 3 pF capacitor slows lx_sw at the start of each drain, so lx_sw stays between vbat less 1.95 V and 1.95 V in every sign-off run at every corner and seed. The four leaf blocks of the zero-current core (comparator, trim DAC, rail switch and sample latch) are drawn with klayout.db and pass DRC and LVS, and every whole-circuit bench simulates them as their extraction with each transistor's fingers merged into one device (section 2.6). The lx_sw bounds hold for that merged netlist. On Magic's netlist of the drawn core, one device a finger, code 16 opens the rail pair late at ss_cold, so lx_sw falls below vbat less 1.95 V, and back-to-back battery packets at ff_hot take lx_sw above 1.95 V. The calibration logic, the real-number model and the datasheet come later. Until the calibration logic lands, both zero-current trim codes sit at their reset code 16 in every whole-circuit bench.
 
-## 1 Block diagram
+## 1 Block diagram and operating conditions
 
 ```
            Mpv           22 uH, 2 ohm                 Mr1  Mr2 (lvt, back to back)
@@ -21,9 +21,25 @@ Every analog block is hand-written SPICE on the kit's devices. This release is t
                                    trim_dac, sample_latch ─► cal_clk, cal_sample, cal_battery
 ```
 
+The table below gives the conditions under which the IP is specified. Every bench applies them through the source impedances of its fixture.
+
+| Condition | Range |
+|---|---|
+| Rail set point (vctl, the controller's supply, tied to the rail) | 0.95 to 1.05 V, set by vref at half the rail |
+| Battery node vbat | 1.75 to 1.85 V |
+| Temperature | 0 to 70 C |
+| PV power at the 0.45 V maximum power point (vmpp) | 10 to 130 uW |
+| Inductor | 22 uH with 2 ohm |
+| PV node and rail capacitors | 100 nF and 10 uF |
+| Bias current into ibias | 100 nA |
+
+The corners of section 2 are tt (tt, 1.0 V, vbat 1.8 V, 27 C), ss_cold (ss, 0.95 V, vbat 1.75 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.05 V, vbat 1.85 V, 70 C, resistors and capacitors low).
+
+With vbat present and the rail collapsed to 0 V, the IP draws a large current from vbat. Until cold start and battery-assisted mode are built, the rail must therefore be held within its range, or vbat kept off, while the battery is connected.
+
 ## 2 Results
 
-Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62 and 868d313, which runs `signoff run` on every configuration in signoff/ on 8 cores; both gave the same figures). Every unmet row stands in signoff/pending with its figure and reason.
+Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). At ss and ff the code-16 openings and the lx_sw extremes hold for that merged netlist only (section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62 and 868d313, which runs `signoff run` on every configuration in signoff/ on 8 cores; both gave the same figures). Every unmet row stands in signoff/pending with its figure and reason.
 
 ### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
 
@@ -57,6 +73,8 @@ The lower-edge run starts above the band, so that its first packet steers to the
 
 ### 2.3 Enable and idle (benches enable and idle)
 
+The table below gives the figures of the enable bench and the supply currents of the idle bench. The idle bench holds en high with the PV cell dark, so no packet is requested.
+
 | Figure | tt | ss_cold | ff_hot | Limit | Row |
 |---|---|---|---|---|---|
 | Shortest idle between packets after en rises | 1031 ns | 1370 ns | 790 ns | at least 300 ns | enable_idle |
@@ -66,10 +84,12 @@ The lower-edge run starts above the band, so that its first packet steers to the
 | Packets sampled after en falls mid-packet | 1 | 1 | 1 | exactly 1 | enable_fall_finishes |
 | Packets after en rises from a stuck packet | 1 | 1 | 1 | at least 1 | enable_from_stuck |
 | Wrong packets | 0 | 0 | 0 | 0 | wrong_packets_enable |
-| Idle current into the rail pin, vctl apart | 0.042 uA | 0.035 uA | 0.058 uA | at most 1 uA | idle_rail |
-| Idle current into the vbat pin | 0.005 uA | 0.0004 uA | 0.47 uA | at most 1 uA | idle_vbat |
+| Idle current into the rail pin, en high, vctl apart | 0.042 uA | 0.035 uA | 0.058 uA | at most 1 uA | idle_rail |
+| Idle current into the vbat pin, en high | 0.005 uA | 0.0004 uA | 0.47 uA | at most 1 uA | idle_vbat |
 
 No bench sets an internal node of the IP. The stuck start has en high at the operating point, where the latches that en low would clear have nothing to set them, so the bench tries four DC iteration limits and goes on only from an operating point that holds the packet latch set, the one-shot done, Mgnd neither seen nor on and the rail at its precharge; with none, the row fails. The stuck run stops at the first sample after en rises.
+
+With en low the vbat pin draws more current at ff_hot than in the idle state of the table, and no row holds that state.
 
 ### 2.4 Zero-current core (bench zcs_trim)
 
@@ -111,7 +131,7 @@ Both come from `make cost` at tt; the first cut's from its schematic, this cut's
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 
-The four leaf blocks of the zero-current core are drawn by layout/zcs_core.py with klayout.db. The comparator has unit devices, its input pairs interdigitated ABBA, each leg mirrored about its pair, the shared sinks interleaved on one diffusion and dummy gates beside each matched piece. The trim DAC's units lie in a mirrored common-centroid line. The rail pair is three rows of 200 fingers on shared diffusion under interleaved metal3 stripes, and the sample latch's StrongARM halves mirror about its tail with each node pair on one shared track. `make layout` writes the GDS into build/gds, and `make extracted` extracts each cell with `signoff extract` and merges each transistor's fingers into one device of their summed width and junctions, with nf set to their count (layout/merge_fingers.py), into build/merged. Magic gives one device a finger, 667 for the rail switch's 20; merged, the rail switch has 34 and the comparator 50, and every wire capacitor stays. Both configurations name the merged netlists as the cells' extraction, and LVS and the capacitance check of signoff/zcs_core.toml pass on them. The picture below is doc/zcs_core_layout.png, with the rail switch at the bottom, then the sample latch, the comparator and the trim DAC.
+The four leaf blocks of the zero-current core are drawn by layout/zcs_core.py with klayout.db. The comparator has unit devices, its input pairs interdigitated ABBA, each leg mirrored about its pair, the shared sinks interleaved on one diffusion and dummy gates beside each matched piece. The trim DAC's units lie in a mirrored common-centroid line. The rail pair is three rows of 200 fingers on shared diffusion under interleaved metal3 stripes, and the sample latch's StrongARM halves mirror about its tail with each node pair on one shared track. `make layout` writes the GDS into build/gds, and `make extracted` extracts each cell with `signoff extract` and merges each transistor's fingers into one device of their summed width and junctions, with nf set to their count (layout/merge_fingers.py), into build/merged. Magic gives one device a finger, 667 for the rail switch's 20; merged, the rail switch has 34 and the comparator 50, and every wire capacitor stays. Both configurations name the merged netlists as the cells' extraction, and LVS and the capacitance check of signoff/zcs_core.toml pass on them. The kit's models that the sign-off simulates scale a device's corner threshold shift with its instance width, not with its finger width, so at ss and ff a merged device of narrow fingers behaves as one wide device. The comparator's fixed offsets and the trim DAC's units are such fingers, so at ss and ff the merged netlist places the comparator's trip away from where Magic's per-finger netlist puts it. At tt there is no corner shift, and the two netlists agree in nominal runs. The picture below is doc/zcs_core_layout.png, with the rail switch at the bottom, then the sample latch, the comparator and the trim DAC.
 
 ![Drawn zero-current core cells](doc/zcs_core_layout.png)
 
