@@ -21,7 +21,7 @@ Every analog block is hand-written SPICE on the kit's devices. This release is t
                                    trim_dac, sample_latch ─► cal_clk, cal_sample, cal_battery
 ```
 
-The table below gives the conditions under which the IP is specified. Every bench applies them through the source impedances of its fixture.
+The table below gives the conditions under which the IP is specified.
 
 | Condition | Range |
 |---|---|
@@ -39,7 +39,7 @@ With vbat present and the rail collapsed to 0 V, the IP draws a large current fr
 
 ## 2 Results
 
-Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). At ss and ff the code-16 openings and the lx_sw extremes hold for that merged netlist only (section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62 and 868d313, which runs `signoff run` on every configuration in signoff/ on 8 cores; both gave the same figures). Every unmet row stands in signoff/pending with its figure and reason.
+Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). At ss and ff the code-16 openings and the lx_sw extremes hold for that merged netlist only (section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62, 868d313 and 0100f8a, which runs `signoff run` on every configuration in signoff/ on 8 cores; all three gave the same figures). Every unmet row stands in signoff/pending with its figure and reason.
 
 ### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
 
@@ -127,11 +127,11 @@ Every figure in this table comes from the extracted core. The seeds run only the
 | Newton iterations a packet | 10,676 | 4319 |
 | Device evaluations a packet | 6.07 million | 2.28 million |
 
-Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-21). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at 35 uW load lasts about 7.3 ms and 500 packets, about 2.6 CPU hours at this cut's cost; `make cycle` at tt ran over 160 CPU minutes on an earlier cut and 47 minutes on this one on 2026-12-21 without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
+Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-21 on commit 0100f8a). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at 35 uW load lasts about 7.3 ms and 500 packets, about 2.6 CPU hours at this cut's cost; `make cycle` at tt ran over 160 CPU minutes on an earlier cut and 47 minutes on this one on 2026-12-21 without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 
-The four leaf blocks of the zero-current core are drawn by layout/zcs_core.py with klayout.db. The comparator has unit devices, its input pairs interdigitated ABBA, each leg mirrored about its pair, the shared sinks interleaved on one diffusion and dummy gates beside each matched piece. The trim DAC's units lie in a mirrored common-centroid line. The rail pair is three rows of 200 fingers on shared diffusion under interleaved metal3 stripes, and the sample latch's StrongARM halves mirror about its tail with each node pair on one shared track. `make layout` writes the GDS into build/gds, and `make extracted` extracts each cell with `signoff extract` and merges each transistor's fingers into one device of their summed width and junctions, with nf set to their count (layout/merge_fingers.py), into build/merged. Magic gives one device a finger, 667 for the rail switch's 20; merged, the rail switch has 34 and the comparator 50, and every wire capacitor stays. Both configurations name the merged netlists as the cells' extraction, and LVS and the capacitance check of signoff/zcs_core.toml pass on them. The kit's models that the sign-off simulates scale a device's corner threshold shift with its instance width, not with its finger width, so at ss and ff a merged device of narrow fingers behaves as one wide device. The comparator's fixed offsets and the trim DAC's units are such fingers, so at ss and ff the merged netlist places the comparator's trip away from where Magic's per-finger netlist puts it. At tt there is no corner shift, and the two netlists agree in nominal runs. The picture below is doc/zcs_core_layout.png, with the rail switch at the bottom, then the sample latch, the comparator and the trim DAC.
+The four leaf blocks of the zero-current core are drawn by layout/zcs_core.py with klayout.db. The comparator has unit devices, its input pairs interdigitated ABBA, each leg mirrored about its pair, the shared sinks interleaved on one diffusion and dummy gates beside each matched piece. The trim DAC's units lie in a mirrored common-centroid line. The rail pair is three rows of 200 fingers on shared diffusion under interleaved metal3 stripes, and the sample latch's StrongARM halves mirror about its tail with each node pair on one shared track. `make layout` writes the GDS into build/gds, and `make extracted` extracts each cell with `signoff extract` and merges each transistor's fingers into one device of their summed width and junctions, with nf set to their count (layout/merge_fingers.py), into build/merged. Magic gives one device a finger, 667 for the rail switch's 20; merged, the rail switch has 34 and the comparator 50, and every wire capacitor stays. Both configurations name the merged netlists as the cells' extraction, and LVS and the capacitance check of signoff/zcs_core.toml pass on them. The kit's models that the sign-off simulates scale a device's corner threshold shift with its instance width, not with its finger width, so at ss and ff a merged device of narrow fingers behaves as one wide device. The comparator's fixed offsets and the trim DAC's units are such fingers, so at ss and ff the merged netlist places the comparator's trip away from where Magic's per-finger netlist puts it. At tt the corner shift is zero, so this scaling has no effect there. The picture below is doc/zcs_core_layout.png, with the rail switch at the bottom, then the sample latch, the comparator and the trim DAC.
 
 ![Drawn zero-current core cells](doc/zcs_core_layout.png)
 
@@ -158,20 +158,20 @@ Each block's shortest bench ran once at five crossed corners; doc/crossed_corner
 
 ### 2.8 Run times
 
-The sign-off run of this release (`.ci/run` on a clean clone of commit 868d313, 8 cores, with other simulations sharing the machine) took 2177 s of wall time and printed 12,397 s (3.4 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1570 s of wall time and its planted fault 205 s. An earlier whole run on the same circuits and benches (commit 5d9bc62, which differs only in documents and in the trim DAC's pending rows) printed 10,075 s (2.8 hours) on the same machine under lighter load, so the CPU seconds of a run vary by about a fifth with the load. The table below gives the summed wall time of each bench's runs in the release run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
+The sign-off run of this release (`.ci/run` on a clean clone of commit 0100f8a, 8 cores, 2026-12-21) took 1874 s of wall time and printed 11,737 s (3.3 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1371 s of wall time and its planted fault 196 s. Two earlier whole runs on the same circuits and benches printed 12,397 s (commit 868d313, with other simulations sharing the machine) and 10,075 s (commit 5d9bc62, under lighter load), so the CPU seconds of a run vary by about a fifth with the load. The table below gives the summed wall time of each bench's runs in the release run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
 
 | Bench | Runs | Summed wall time | Mean a run |
 |---|---|---|---|
-| harvest | 8 | 4440 s | 555 s |
-| loadstep | 8 | 4952 s | 619 s |
-| zcs_trim | 23 | 1662 s | 72 s |
-| enable | 3 | 677 s | 226 s |
-| idle | 3 | 30 s | 10 s |
-| trim_dac (drawn core, extracted) | 23 | 224 s | 10 s |
-| zcs_comparator (drawn core, extracted) | 3 | 860 s | 287 s |
-| rail_switch and zcs_sample (drawn core, extracted) | 4 | 18 s | 5 s |
+| harvest | 8 | 3091 s | 386 s |
+| loadstep | 8 | 4831 s | 604 s |
+| zcs_trim | 23 | 1667 s | 72 s |
+| enable | 3 | 660 s | 220 s |
+| idle | 3 | 35 s | 12 s |
+| trim_dac (drawn core, extracted) | 23 | 247 s | 11 s |
+| zcs_comparator (drawn core, extracted) | 3 | 653 s | 218 s |
+| rail_switch and zcs_sample (drawn core, extracted) | 4 | 15 s | 4 s |
 
-Against the plan's 3 CPU hours for this milestone, the release run is over and the earlier run under (pending row ci-time). Both fit CI's 120 minutes on this 8-core machine, and the release run's CPU time, spread over two cores, is 103 minutes. The comparator's block bench runs 5 minutes a corner on the merged extraction, against 11 on Magic's netlist.
+Against the plan's 3 CPU hours for this milestone, the release run and the run of 868d313 are over and the run of 5d9bc62 under (pending row ci-time). All three fit CI's 120 minutes on this 8-core machine, and the release run's CPU time, spread over two cores, is 98 minutes. The comparator's block bench runs about 4 minutes a corner on the merged extraction, against 11 on Magic's netlist in an earlier sign-off run.
 
 ## 3 Tools
 
