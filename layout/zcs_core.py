@@ -198,8 +198,10 @@ def draw_resistor(cell, x0, w, l, nets):
     cell.box("npc", x0 - 0.095, -0.44, end + 0.095, 0.44)
     cell.box("rpm", x0 - 0.2, -0.635, end + 0.2, 0.635)
     cell.box("psdm", x0 - 0.33, -0.76, end + 0.33, 0.76)
-    for start, net in ((x0, nets[0]), (end - head, nets[1])):
-        cell.box("licon", start + 0.08, -0.095, start + 2.08, 0.095)
+    # contact slot 2 um long, 0.08 um in from the outer end of each head
+    for start, slot, net in ((x0, x0 + 0.08, nets[0]),
+                             (end - head, end - 2.08, nets[1])):
+        cell.box("licon", slot, -0.095, slot + 2.0, 0.095)
         cell.box("li", start, -half, start + 2.16, half)
         for i in range(5):
             for y in (-0.18, 0.18):
@@ -551,8 +553,10 @@ def draw_narrow_resistor(cell, x0, w, l, nets):
     cell.box("npc", x0 - 0.095, -0.44, end + 0.095, 0.44)
     cell.box("rpm", x0 - 0.2, -0.635, end + 0.2, 0.635)
     cell.box("psdm", x0 - 0.33, -0.76, end + 0.33, 0.76)
-    for start, net in ((x0, nets[0]), (end - head, nets[1])):
-        cell.box("licon", start + 0.08, -0.095, start + 2.08, 0.095)
+    # contact slot 2 um long, 0.08 um in from the outer end of each head
+    for start, slot, net in ((x0, x0 + 0.08, nets[0]),
+                             (end - head, end - 2.08, nets[1])):
+        cell.box("licon", slot, -0.095, slot + 2.0, 0.095)
         cell.box("li", start, -half, start + 2.16, half)
         for i in range(5):
             cell.square("mcon", start + 0.3 + i * 0.36, 0, 0.17)
@@ -698,9 +702,12 @@ def draw_pair(cell, x0, y0, pair, lower):
         for f in range(per_row):
             px = x0 + f * pitch + SD
             cell.box("poly", px, y - 0.25, px + length, top + 0.25)
+        # npc past the last gate contact by 0.1 um, its least enclosure
+        last = x0 + (per_row - 1) * pitch + SD + length / 2 + 0.085
         for bar in (y - 0.65, top + 0.25):
             cell.box("poly", x0 - 0.5, bar, x0 + width - SD, bar + 0.4)
-            cell.box("npc", x0 - 0.5, bar + 0.015, x0 + width - SD, bar + 0.385)
+            cell.box("npc", x0 - 0.5, bar + 0.015,
+                     max(x0 + width - SD, last + 0.1), bar + 0.385)
             cell.box("li", x0 - 0.5, bar + 0.035, x0 + width - SD, bar + 0.365)
             for f in range(per_row):
                 cx = x0 + f * pitch + SD + length / 2

@@ -150,6 +150,8 @@ The table below gives the checks of signoff/zcs_core.toml in the sign-off run; i
 | sample_battery_late | sample of a battery drain 25 mV under its trip | reads late | pass |
 | Planted fault pair_wells_merged | the input pair's pieces in one nwell | caught by LVS | caught |
 
+The sign-off's KLayout deck, the kit's sky130A_mr.drc, has no rule licon.15 (npc enclosing a poly contact by 0.1 um). The kit's older deck sky130A.lydrc has it; run by hand with its front-end rules on, on the GDS of `make layout` (2026-12-24, outside the sign-off), it finds no licon.15 or licon.8 item in the four cells. It still reports licon.7 on the resistors' 2 um contact slots, licon.12 on the rail pair's rows, and m3.3ab along edges where a metal3 bar wider than 3 um meets its own narrower part (a hand check of that rule, wide parts against other metal3 shapes, found none); no cell was changed for them.
+
 The trim DAC reaches code 16 as code 15 plus one unit and code 17 as code 16 plus one unit, so it is monotonic at mid-scale whatever the mismatch. Its steps into code 16 exceed 1.5 LSB in two of 20 seeds at tt on the merged extraction, which takes one mismatch draw a merged device; on Magic's netlist, one device a finger, they held at 0.63 to 1.32 LSB, but that netlist cost the whole circuit its stuck start at tt and a known answer at ss_cold in a sign-off run of the same day (design notes, 8.18; pending list). The comparator's channel is drawn with each leg ending in its pair and the high-impedance nets on the lowest tracks: on its extraction it takes 56 ns from threshold to trip at tt, and its fixed offsets (29 units on the rail leg, 44 on the battery leg) are centred on the extracted cell, so its schematic opens early (zcs_comparator block bench at tt, run of 2026-12-21 outside the sign-off).
 
 ### 2.7 Crossed corners (make crossed)

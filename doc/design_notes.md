@@ -162,3 +162,4 @@ Each note below comes from the trim_dac and zcs_comparator block benches and fro
 | 8.16 | Whole-circuit runs could not take the extraction: the rail switch extracts as 667 transistors for its 20, the comparator as 144 for 38. | Magic gives each finger its own device. | make extracted merges the fingers of each device into one with their summed width and junctions and nf set to their count (layout/merge_fingers.py); LVS and the capacitance check of signoff/zcs_core.toml pass on the merged netlists, which keep every wire capacitor. A first merge without nf gave a 3000 um device that no model bin takes. |
 | 8.17 | harvest and zcs_trim read the comparator's leg and stage currents from device probes named as in the schematic, which the extraction renumbers, so every run on the extracted core was voided. | Device probes reach only schematic names. | Each leg's current is the voltage across its resistor, an inner net that the extraction keeps, times the conductance of a replica resistor in the bench. The stages count with the battery draw while the packet is armed, from a quiet part of the energize, less the idle draw. |
 | 8.18 | With its fingers merged, the drawn trim DAC stepped up to 1.58 LSB from code 15 to 16 on the rail and 1.56 LSB on the battery, two of 20 seeds at tt over 1.5 LSB each (signoff/zcs_core.toml in the sign-off runs of 2026-12-21). On Magic's netlist, one device a finger, the same rows gave 0.63 to 1.32 LSB at tt, but the whole circuit then lost its stuck start at tt in the enable bench and the rail known answer at ss_cold in zcs_trim (sign-off run of 2026-12-21, not kept). | A merged device takes one mismatch draw for all its fingers, where Magic's netlist gives each finger its own; the spread is the same in law but the seeds land differently, so the DAC's mid-scale margin is thin. The stuck start rests on the solver's path (note 7.10) and the known answer on a few millivolts. | Open: the DAC stays merged like the other drawn cells, and the two rows stand in the pending list with their figures. |
+| 8.19 | The kit's sky130A.lydrc deck, run outside the sign-off with its front-end rules on, found licon.15 (npc enclosing a poly contact by 0.1 um) 6 times in the rail switch, 4 times in the comparator and once in the sample latch; the sign-off's deck has no such rule. | The rail pair's gate bars ended their npc 0.09 um past the last contact, and each resistor's right contact slot reached the poly's end, 0.095 um inside the npc and with no poly around it (licon.8). | npc carried 0.1 um past the last gate contact, and the right slot drawn 0.08 um in from the end, as the left one; the merged extraction is unchanged line for line. |
