@@ -198,9 +198,9 @@ def draw_resistor(cell, x0, w, l, nets):
     cell.box("npc", x0 - 0.095, -0.44, end + 0.095, 0.44)
     cell.box("rpm", x0 - 0.2, -0.635, end + 0.2, 0.635)
     cell.box("psdm", x0 - 0.33, -0.76, end + 0.33, 0.76)
-    # contact slot 2 um long, 0.08 um in from the outer end of each head
-    for start, slot, net in ((x0, x0 + 0.08, nets[0]),
-                             (end - head, end - 2.08, nets[1])):
+    # contact slot 2 um long, at the inner end of each head
+    for start, slot, net in ((x0, x0 + head - 2.0, nets[0]),
+                             (end - head, end - head, nets[1])):
         cell.box("licon", slot, -0.095, slot + 2.0, 0.095)
         cell.box("li", start, -half, start + 2.16, half)
         for i in range(5):
@@ -553,9 +553,9 @@ def draw_narrow_resistor(cell, x0, w, l, nets):
     cell.box("npc", x0 - 0.095, -0.44, end + 0.095, 0.44)
     cell.box("rpm", x0 - 0.2, -0.635, end + 0.2, 0.635)
     cell.box("psdm", x0 - 0.33, -0.76, end + 0.33, 0.76)
-    # contact slot 2 um long, 0.08 um in from the outer end of each head
-    for start, slot, net in ((x0, x0 + 0.08, nets[0]),
-                             (end - head, end - 2.08, nets[1])):
+    # contact slot 2 um long, at the inner end of each head
+    for start, slot, net in ((x0, x0 + head - 2.0, nets[0]),
+                             (end - head, end - head, nets[1])):
         cell.box("licon", slot, -0.095, slot + 2.0, 0.095)
         cell.box("li", start, -half, start + 2.16, half)
         for i in range(5):

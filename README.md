@@ -39,7 +39,7 @@ With vbat present and the rail collapsed to 0 V, the IP draws a large current fr
 
 ## 2 Results
 
-Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). At ss and ff the code-16 openings and the lx_sw extremes hold for that merged netlist only (section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62, 868d313 and 0100f8a, which runs `signoff run` on every configuration in signoff/ on 8 cores; all three gave the same figures). Every unmet row stands in signoff/pending with its figure and reason.
+Every whole-circuit figure below comes from the schematic netlists of the power stage, the controller and the zero-current core's glue, with the four drawn blocks of the zero-current core (comparator, trim DAC, sample latch and rail switch) as their extraction, both trim codes at the reset code 16. The drawn blocks enter every run as Magic's netlist with its wiring capacitance and each transistor's fingers merged into one device (`make extracted`, section 2.6). At ss and ff the code-16 openings and the lx_sw extremes hold for that merged netlist only (section 2.6). Unless a table says otherwise, a figure comes from the sign-off runs of 2026-12-21 on the circuits and benches of this release (`.ci/run` on clean clones of commits 5d9bc62, 868d313 and 0100f8a, which runs `signoff run` on every configuration in signoff/ on 8 cores; all three gave the same figures). The sign-off run of 2026-12-24 on commit 2978364, whose layout differs only in npc and contact shapes and extracts to the same merged netlists, gave the same value for every row that the sign-off judges. Every unmet row stands in signoff/pending with its figure and reason.
 
 ### 2.1 Harvest, 70 uW PV, 35 uW load (bench harvest, rail and battery windows)
 
@@ -127,7 +127,7 @@ Every figure in this table comes from the extracted core. The seeds run only the
 | Newton iterations a packet | 10,676 | 4319 |
 | Device evaluations a packet | 6.07 million | 2.28 million |
 
-Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-21 on commit 0100f8a). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at 35 uW load lasts about 7.3 ms and 500 packets, about 2.6 CPU hours at this cut's cost; `make cycle` at tt ran over 160 CPU minutes on an earlier cut and 47 minutes on this one on 2026-12-21 without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
+Both come from `make cost` at tt; the first cut's from its schematic, this cut's with the drawn core as extracted, as the sign-off simulates it (run of 2026-12-24 on commit 2978364, the same counts as on 0100f8a). The plan's aim of a third of the first cut is not reached (pending row packet-cost): about 800 of the 1118 accepted points a packet are 20 ns steps in the wait between packets, which only the step limit sets, and a longer limit shortened on-times and packet periods. The design notes, section 6, give every step. A whole rail cycle at 35 uW load lasts about 7.3 ms and 500 packets, about 2.6 CPU hours at this cut's cost; `make cycle` at tt ran over 160 CPU minutes on an earlier cut and 47 minutes on this one on 2026-12-21 without reaching the end of its cycle, so no whole-cycle efficiency stands beside the windowed one (pending row whole-cycle).
 
 ### 2.6 Drawn zero-current core (signoff/zcs_core.toml)
 
@@ -150,7 +150,7 @@ The table below gives the checks of signoff/zcs_core.toml in the sign-off run; i
 | sample_battery_late | sample of a battery drain 25 mV under its trip | reads late | pass |
 | Planted fault pair_wells_merged | the input pair's pieces in one nwell | caught by LVS | caught |
 
-The sign-off's KLayout deck, the kit's sky130A_mr.drc, has no rule licon.15 (npc enclosing a poly contact by 0.1 um). The kit's older deck sky130A.lydrc has it; run by hand with its front-end rules on, on the GDS of `make layout` (2026-12-24, outside the sign-off), it finds no licon.15 or licon.8 item in the four cells. It still reports licon.7 on the resistors' 2 um contact slots, licon.12 on the rail pair's rows, and m3.3ab along edges where a metal3 bar wider than 3 um meets its own narrower part (a hand check of that rule, wide parts against other metal3 shapes, found none); no cell was changed for them.
+The sign-off's KLayout deck, the kit's sky130A_mr.drc, has no rule licon.15 (npc enclosing a poly contact by 0.1 um). The kit's older deck sky130A.lydrc has it; run with its front-end rules on, on the GDS of `make layout` (2026-12-24, outside the sign-off), it finds no licon.15 or licon.8 item in the four cells. It still reports licon.7 on the resistors' 2 um contact slots, licon.12 on the rail pair's rows, and m3.3ab in the rail switch along edges where a metal3 bar wider than 3 um meets its own narrower part (a separate KLayout check of that rule, wide parts against other metal3 shapes, found none); no cell was changed for them.
 
 The trim DAC reaches code 16 as code 15 plus one unit and code 17 as code 16 plus one unit, so it is monotonic at mid-scale whatever the mismatch. Its steps into code 16 exceed 1.5 LSB in two of 20 seeds at tt on the merged extraction, which takes one mismatch draw a merged device; on Magic's netlist, one device a finger, they held at 0.63 to 1.32 LSB, but that netlist cost the whole circuit its stuck start at tt and a known answer at ss_cold in a sign-off run of the same day (design notes, 8.18; pending list). The comparator's channel is drawn with each leg ending in its pair and the high-impedance nets on the lowest tracks: on its extraction it takes 56 ns from threshold to trip at tt, and its fixed offsets (29 units on the rail leg, 44 on the battery leg) are centred on the extracted cell, so its schematic opens early (zcs_comparator block bench at tt, run of 2026-12-21 outside the sign-off).
 
@@ -160,20 +160,20 @@ Each block's shortest bench ran once at five crossed corners; doc/crossed_corner
 
 ### 2.8 Run times
 
-The sign-off run of this release (`.ci/run` on a clean clone of commit 0100f8a, 8 cores, 2026-12-21) took 1874 s of wall time and printed 11,737 s (3.3 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 1371 s of wall time and its planted fault 196 s. Two earlier whole runs on the same circuits and benches printed 12,397 s (commit 868d313, with other simulations sharing the machine) and 10,075 s (commit 5d9bc62, under lighter load), so the CPU seconds of a run vary by about a fifth with the load. The table below gives the summed wall time of each bench's runs in the release run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
+The sign-off run of this release (`.ci/run` on a clean clone of commit 2978364, 8 cores, 2026-12-24) took 836 s of wall time and printed 4607 s (1.3 hours) of CPU time for the tests and the sign-off; the harvester's spec check took 513 s of wall time and its planted fault 124 s. Three earlier whole runs on the same circuits and benches printed 11,737 s (commit 0100f8a, 2026-12-21), 12,397 s (commit 868d313, with other simulations sharing the machine) and 10,075 s (commit 5d9bc62, under lighter load), so the CPU seconds of a run vary by a factor of about 2.7 from day to day, while `make cost` counts the same evaluations a packet (section 2.5). The table below gives the summed wall time of each bench's runs in the release run, with up to eight runs sharing the machine, so it bounds their CPU time from above.
 
 | Bench | Runs | Summed wall time | Mean a run |
 |---|---|---|---|
-| harvest | 8 | 3091 s | 386 s |
-| loadstep | 8 | 4831 s | 604 s |
-| zcs_trim | 23 | 1667 s | 72 s |
-| enable | 3 | 660 s | 220 s |
-| idle | 3 | 35 s | 12 s |
-| trim_dac (drawn core, extracted) | 23 | 247 s | 11 s |
-| zcs_comparator (drawn core, extracted) | 3 | 653 s | 218 s |
-| rail_switch and zcs_sample (drawn core, extracted) | 4 | 15 s | 4 s |
+| harvest | 8 | 971 s | 121 s |
+| loadstep | 8 | 1557 s | 195 s |
+| zcs_trim | 23 | 780 s | 34 s |
+| enable | 3 | 321 s | 107 s |
+| idle | 3 | 14 s | 5 s |
+| trim_dac (drawn core, extracted) | 23 | 154 s | 7 s |
+| zcs_comparator (drawn core, extracted) | 3 | 428 s | 143 s |
+| rail_switch and zcs_sample (drawn core, extracted) | 4 | 12 s | 3 s |
 
-Against the plan's 3 CPU hours for this milestone, the release run and the run of 868d313 are over and the run of 5d9bc62 under (pending row ci-time). All three fit CI's 120 minutes on this 8-core machine, and the release run's CPU time, spread over two cores, is 98 minutes. The comparator's block bench runs about 4 minutes a corner on the merged extraction, against 11 on Magic's netlist in an earlier sign-off run.
+Against the plan's 3 CPU hours for this milestone, the runs of 0100f8a and 868d313 are over and the release run and the run of 5d9bc62 under (pending row ci-time). All four fit CI's 120 minutes on this 8-core machine; spread over two cores, the release run's CPU time is 38 minutes and that of 0100f8a 98 minutes. The comparator's block bench runs 2.4 minutes a corner on the merged extraction in the release run (3.6 in the run of 0100f8a), against 11 on Magic's netlist in an earlier sign-off run.
 
 ## 3 Tools
 
